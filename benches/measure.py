@@ -1,0 +1,344 @@
+#!/usr/bin/env python3
+"""Figures of PeggedOffsetOTA's benches, from the data files the decks write.
+
+Each deck simulates and writes its vectors with ngspice `wrdata` (one x column, a header of
+names); this program reads them and prints the bench's figures as "name = value", in the
+row's unit. It is the project's only measurement code, and tests/test_measure.py holds it to
+known answers. Anything it cannot read or decide is an error (exit 1), never a figure.
+
+    python3 benches/measure.py BENCH [DIR]      DIR defaults to $SIGNOFF_DIR, else "."
+"""
+import cmath
+import math
+import os
+import sys
+
+
+class MeasureError(Exception):
+    """A file, column or event that the measurement needs is missing or garbled."""
+
+
+# ---------------------------------------------------------------- reading
+
+def read_table(path):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames: a header of names,
+    then rows of numbers. Returns {name: [float, ...]}."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"missing data file {path}")
+    with open(path) as f:
+        lines = [ln.split() for ln in f if ln.strip()]
+    if len(lines) < 2:
+        raise MeasureError(f"{path}: no data rows")
+    names = lines[0]
+    try:
+        float(names[0])
+        raise MeasureError(f"{path}: no header of vector names")
+    except ValueError:
+        pass
+    cols = {n: [] for n in names}
+    for k, row in enumerate(lines[1:], start=2):
+        if len(row) != len(names):
+            raise MeasureError(f"{path}:{k}: {len(row)} fields, header has {len(names)}")
+        for n, v in zip(names, row):
+            try:
+                x = float(v)
+            except ValueError:
+                raise MeasureError(f"{path}:{k}: not a number: {v!r}")
+            if math.isnan(x) or math.isinf(x):
+                raise MeasureError(f"{path}:{k}: {n} is {v}")
+            cols[n].append(x)
+    return cols
+
+
+def column(table, name, path="data"):
+    if name not in table:
+        raise MeasureError(f"{path}: no column {name!r} (has {', '.join(table)})")
+    return table[name]
+
+
+# ---------------------------------------------------------------- helpers
+
+def crossings(t, y, level, direction):
+    """Times where y crosses level, linearly interpolated; direction +1 rising, -1 falling."""
+    out = []
+    for i in range(1, len(y)):
+        a, b = y[i - 1] - level, y[i] - level
+        if direction > 0 and a < 0 <= b or direction < 0 and a > 0 >= b:
+            out.append(t[i - 1] + (t[i] - t[i - 1]) * a / (a - b))
+    return out
+
+
+def value_at(t, y, tx):
+    """y at time tx, linearly interpolated; tx must lie inside t."""
+    if not t[0] <= tx <= t[-1]:
+        raise MeasureError(f"time {tx:g} outside the record {t[0]:g}..{t[-1]:g}")
+    lo, hi = 0, len(t) - 1
+    while hi - lo > 1:
+        mid = (lo + hi) // 2
+        if t[mid] <= tx:
+            lo = mid
+        else:
+            hi = mid
+    if t[hi] == t[lo]:
+        return y[hi]
+    return y[lo] + (y[hi] - y[lo]) * (tx - t[lo]) / (t[hi] - t[lo])
+
+
+def mean_over(t, y, t0, t1):
+    """Time-weighted mean of y over [t0, t1] (trapezoids on the samples inside)."""
+    if not (t[0] <= t0 < t1 <= t[-1]):
+        raise MeasureError(f"window {t0:g}..{t1:g} outside the record {t[0]:g}..{t[-1]:g}")
+    pts = [(t0, value_at(t, y, t0))]
+    pts += [(ti, yi) for ti, yi in zip(t, y) if t0 < ti < t1]
+    pts.append((t1, value_at(t, y, t1)))
+    area = sum((pts[i][0] - pts[i - 1][0]) * (pts[i][1] + pts[i - 1][1]) / 2
+               for i in range(1, len(pts)))
+    return area / (t1 - t0)
+
+
+def unity_crossing(f, mag):
+    """First frequency where mag falls through 1, interpolated in log-log; its index."""
+    for i in range(1, len(f)):
+        if mag[i - 1] >= 1.0 > mag[i]:
+            a, b = math.log10(mag[i - 1]), math.log10(mag[i])
+            x0, x1 = math.log10(f[i - 1]), math.log10(f[i])
+            return 10 ** (x0 + (x1 - x0) * a / (a - b)), i
+    raise MeasureError("the magnitude never falls through 1")
+
+
+# ---------------------------------------------------------------- benches
+
+def ac(d):
+    """Open-loop differential gain at the lowest frequency, the unity-gain frequency, and the
+    open-loop phase margin there (180 + phase, the phase taken from 0 at the lowest frequency):
+    with one non-dominant pole fnd it is 90 - atan(UGB / fnd), 72 deg at fnd = 3 UGB."""
+    p = os.path.join(d, "ac.dat")
+    tab = read_table(p)
+    f, mag, ph = column(tab, "frequency", p), column(tab, "hmag", p), column(tab, "hph", p)
+    if mag[0] <= 1.0:
+        raise MeasureError("ac: no gain at the lowest frequency")
+    if abs(ph[0]) > 45.0:
+        raise MeasureError(f"ac: phase {ph[0]:.1f} deg at the lowest frequency, not an amplifier in phase")
+    fu, i = unity_crossing(f, mag)
+    w = (math.log10(fu) - math.log10(f[i - 1])) / (math.log10(f[i]) - math.log10(f[i - 1]))
+    phu = ph[i - 1] + w * (ph[i] - ph[i - 1])
+    return {"gain_db": 20 * math.log10(mag[0]), "ugbw_mhz": fu / 1e6,
+            "pm_open_deg": 180.0 + phu}
+
+
+def tian_loop_gain(vx1, ix1, vx2, ix2):
+    """Return ratio from Tian's two injections (probe Vi from x to y, Ii into x; run 1 a
+    voltage of 1, run 2 a current of 1). Positive real at low frequency for negative
+    feedback."""
+    return -1.0 / (1.0 - 1.0 / (2.0 * (ix1 * vx2 - vx1 * ix2) + vx1 + ix2))
+
+
+def phase_margin(f, T):
+    """Crossover frequency (Hz) and phase margin (deg) of a return ratio T(f): the phase at
+    the first fall of |T| through 1, taken as a lag in (-360, 0], plus 180. The distance of
+    T from -1 there is what the margin measures; the phase below the crossing is not used,
+    because a loop with an inner positive path (the CM loop in capacitive feedback, see
+    docs/design-notes.md) need not start at 0 deg."""
+    mag = [abs(x) for x in T]
+    if mag[0] <= 1.0:
+        raise MeasureError("loop: return ratio below 1 at the lowest frequency")
+    fc, i = unity_crossing(f, mag)
+    w = (math.log10(fc) - math.log10(f[i - 1])) / (math.log10(f[i]) - math.log10(f[i - 1]))
+    a, b = (math.degrees(cmath.phase(T[k])) for k in (i - 1, i))
+    b = a + (b - a) - 360.0 * round((b - a) / 360.0)  # the short way between the two points
+    phc = a + w * (b - a)
+    lag = phc - 360.0 * math.ceil(phc / 360.0)  # into (-360, 0]
+    return fc, 180.0 + lag
+
+
+def loop_file(path):
+    tab = read_table(path)
+    g = lambda n: column(tab, n, path)
+    f = g("frequency")
+    T = [tian_loop_gain(complex(a, b), complex(c, e), complex(h, k), complex(m, n))
+         for a, b, c, e, h, k, m, n in zip(g("vx1r"), g("vx1i"), g("ix1r"), g("ix1i"),
+                                            g("vx2r"), g("vx2i"), g("ix2r"), g("ix2i"))]
+    return phase_margin(f, T)
+
+
+def loop(d):
+    fdm, pmdm = loop_file(os.path.join(d, "loop_dm.dat"))
+    fcm, pmcm = loop_file(os.path.join(d, "loop_cm.dat"))
+    return {"pm_diff_deg": pmdm, "fc_diff_mhz": fdm / 1e6,
+            "pm_cm_deg": pmcm, "fc_cm_mhz": fcm / 1e6}
+
+
+def settle_times(t, vin, vout, tol=1e-3, tail=20e-9):
+    """0.1% settling time of vout after each edge of vin (from the edge's mid-level crossing
+    to the last time vout lies outside tol x its step around its final value). The final
+    value is the last sample before the next edge; vout must be flat to the band over its
+    last `tail` seconds there, or the record is too short to tell."""
+    lo, hi = min(vin), max(vin)
+    if hi - lo <= 0:
+        raise MeasureError("step: the input never steps")
+    mid = (lo + hi) / 2
+    edges = sorted(crossings(t, vin, mid, +1) + crossings(t, vin, mid, -1))
+    if len(edges) < 2:
+        raise MeasureError(f"step: {len(edges)} input edge(s), both directions are needed")
+    out = []
+    for k, te in enumerate(edges):
+        tend = edges[k + 1] - 2e-9 if k + 1 < len(edges) else t[-1]
+        v0 = value_at(t, vout, te - 2e-9)
+        vf = value_at(t, vout, tend)
+        step = vf - v0
+        if abs(step) < 1e-3:
+            raise MeasureError(f"step: no output step after the edge at {te:g} s")
+        band = tol * abs(step)
+        if abs(value_at(t, vout, tend - tail) - vf) > band:
+            raise MeasureError(f"step: output still moving at {tend:g} s")
+        last = te
+        for ti, yi in zip(t, vout):
+            if te <= ti <= tend and abs(yi - vf) > band:
+                last = ti
+        out.append(last - te)
+    return out
+
+
+def step(d):
+    p = os.path.join(d, "step.dat")
+    tab = read_table(p)
+    ts = settle_times(column(tab, "time", p), column(tab, "vin", p), column(tab, "vout", p))
+    return {"t_settle_ns": max(ts) * 1e9, "t_settle_rise_ns": ts[0] * 1e9,
+            "t_settle_fall_ns": ts[1] * 1e9}
+
+
+def headroom(d):
+    """Least saturation margin, Vds - Vdsat, over the devices the deck lists."""
+    p = os.path.join(d, "headroom.dat")
+    tab = read_table(p)
+    devs = [n[4:] for n in tab if n.startswith("vds_")]
+    if not devs:
+        raise MeasureError("headroom: no vds_ columns")
+    margins = {}
+    for dev in devs:
+        vds, vdsat = column(tab, "vds_" + dev, p)[0], column(tab, "vdsat_" + dev, p)[0]
+        if vdsat <= 0:
+            raise MeasureError(f"headroom: vdsat of {dev} is {vdsat}")
+        margins[dev] = abs(vds) - abs(vdsat)
+    worst = min(margins, key=margins.get)
+    return {"sat_margin_mv": margins[worst] * 1e3}
+
+
+def startup(d, tol=5e-3, final_window=0.2e-6, cm_tol=50e-3):
+    """Time from the start of the supply ramp until both outputs stay within tol of their
+    final values, which must lie within cm_tol of vcm."""
+    p = os.path.join(d, "startup.dat")
+    tab = read_table(p)
+    t = column(tab, "time", p)
+    vcm = column(tab, "vcm", p)[-1]
+    last = 0.0
+    for name in ("outp", "outn"):
+        y = column(tab, name, p)
+        fin = mean_over(t, y, t[-1] - final_window, t[-1])
+        if abs(fin - vcm) > cm_tol:
+            raise MeasureError(f"startup: {name} ends at {fin:.3f} V, not near vcm {vcm:.3f} V")
+        for ti, yi in zip(t, y):
+            if abs(yi - fin) > tol:
+                last = max(last, ti)
+    if last >= t[-1] - final_window:
+        raise MeasureError("startup: not settled before the end of the record")
+    return {"t_start_us": last * 1e6}
+
+
+def power(d):
+    """Mean supply power over the record: vdd times the current the supply delivers."""
+    p = os.path.join(d, "power.dat")
+    tab = read_table(p)
+    t, v, i = column(tab, "time", p), column(tab, "vdd", p), column(tab, "idd", p)
+    pw = mean_over(t, [a * b for a, b in zip(v, i)], t[0], t[-1])
+    if pw <= 0:
+        raise MeasureError(f"power: {pw:g} W, the supply delivers nothing")
+    return {"power_mw": pw * 1e3, "idd_ua": mean_over(t, i, t[0], t[-1]) * 1e6}
+
+
+def trim(d):
+    """Signed shifts of the offset at codes +31 and -31 from code 0, and the range: the
+    smaller of the two in the sign line's direction (negative if the sign is reversed)."""
+    p = os.path.join(d, "trim.dat")
+    tab = read_table(p)
+    v0, vp, vn = (column(tab, n, p)[0] for n in ("vos0", "vosp", "vosn"))
+    sp, sn = vp - v0, vn - v0
+    return {"range_mv": min(sp, -sn) * 1e3, "shift_pos_mv": sp * 1e3,
+            "shift_neg_mv": sn * 1e3, "lsb_mv": (sp - sn) / 62 * 1e3}
+
+
+def cal(d, window=200e-9, residue_delay=20e-9, guard=20e-9):
+    """The whole calibration, from one transient.
+
+    offset before: mean of V(inp)-V(inn) over the last `window` of the bench loop's closed
+    interval before pg rises, ending `guard` before the loop opens; offset after: the same over the closed interval after done.
+    t_done: done's rise less pg's rise (mid-supply crossings). eq_step: V(outp)-V(outn) as
+    each eq falls before done (what the equaliser leaves, R6); eq_out20: the same
+    `residue_delay` later, which adds each decision's own ramp, 2 pi GBW Vres t.
+    Code: the trim bits at the end."""
+    p = os.path.join(d, "cal.dat")
+    tab = read_table(p)
+    g = lambda n: column(tab, n, p)
+    t, vid, vod = g("time"), g("vid"), g("vod")
+    half = max(g("vdd")) / 2
+    pg_r = crossings(t, g("pg"), half, +1)
+    done_r = crossings(t, g("done"), half, +1)
+    if len(pg_r) != 1:
+        raise MeasureError(f"cal: pg rises {len(pg_r)} times, once is expected")
+    if not done_r or done_r[0] < pg_r[0]:
+        raise MeasureError("cal: done never rises after pg")
+    tpg, tdone = pg_r[0], done_r[0]
+    lc = g("loopc")
+    l_up, l_dn = crossings(t, lc, half, +1), crossings(t, lc, half, -1)
+    if lc[0] > half:
+        l_up = [t[0]] + l_up
+    closed = []  # intervals where the bench loop is closed
+    for a in l_up:
+        ends = [b for b in l_dn if b > a]
+        closed.append((a, ends[0] if ends else t[-1]))
+    before = [iv for iv in closed if iv[1] <= tpg]
+    after = [iv for iv in closed if iv[0] >= tdone]
+    if not before or not after:
+        raise MeasureError("cal: the bench loop is not closed both before pg and after done")
+    b, a = before[-1], after[-1]
+    for iv in (b, a):
+        if iv[1] - iv[0] < 2 * window:
+            raise MeasureError("cal: a closed-loop interval is too short to read the offset")
+    vb = mean_over(t, vid, b[1] - guard - window, b[1] - guard)
+    va = mean_over(t, vid, a[1] - guard - window, a[1] - guard)
+    rel = [x for x in crossings(t, g("eqg"), half, -1) if tpg < x < tdone]
+    if not rel:
+        raise MeasureError("cal: no eq release between pg and done")
+    step = [abs(value_at(t, vod, x)) for x in rel]
+    res = [abs(value_at(t, vod, x + residue_delay)) for x in rel]
+    bits = [1 if value_at(t, g(f"t{k}"), tdone + 0.9 * (a[1] - tdone)) > half else 0
+            for k in range(6)]
+    mag = sum(bits[k] << k for k in range(5))
+    return {"offset_before_mv": abs(vb) * 1e3, "offset_before_sign": 1 if vb >= 0 else -1,
+            "offset_after_mv": abs(va) * 1e3, "offset_after_sign": 1 if va >= 0 else -1,
+            "t_done_us": (tdone - tpg) * 1e6, "decisions": len(rel),
+            "eq_step_mv": max(step) * 1e3, "eq_out20_mv": max(res) * 1e3,
+            "code_mag": mag, "code_sign": 1 if bits[5] else -1}
+
+
+BENCHES = {"ac": ac, "loop": loop, "step": step, "headroom": headroom, "startup": startup,
+           "power": power, "trim": trim, "cal": cal}
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
+        print(f"usage: measure.py {{{'|'.join(BENCHES)}}} [DIR]", file=sys.stderr)
+        return 2
+    d = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        figs = BENCHES[argv[1]](d)
+    except MeasureError as e:
+        print(f"measure.py {argv[1]}: {e}", file=sys.stderr)
+        return 1
+    for k, v in figs.items():
+        print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

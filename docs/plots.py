@@ -1,0 +1,84 @@
+#!/usr/bin/env python3
+"""Generator of the PNG plots in docs/ (`make plots`): it runs two benches at typical with
+signoff sim and draws them from the data files the decks write.
+
+    docs/cal_tt.png   the whole circuit calibrating at tt (seed 1 of a mismatch run)
+    docs/ac_tt.png    the core's open-loop Bode plot at tt
+"""
+import glob
+import os
+import subprocess
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import measure  # noqa: E402
+
+CFG = "signoff/pegged_ota.toml"
+
+
+def run(bench):
+    """Run one bench at tt as its rows ask (cal: its mismatch samples) and return the folder
+    of the first run (cal: seed 1)."""
+    subprocess.run(["signoff", "sim", CFG, bench, "--corner", "tt"], cwd=ROOT, check=True)
+    runs = sorted(glob.glob(os.path.join(ROOT, "build/signoff", f"pegged_ota.sim.{bench}", "spec",
+                                         bench, "tt*")))
+    if not runs:
+        sys.exit(f"plots: no run folder for {bench}")
+    return runs[0]
+
+
+def cal_plot(d):
+    tab = measure.read_table(os.path.join(d, "cal.dat"))
+    figs = measure.cal(d)
+    t = [x * 1e6 for x in tab["time"]]
+    fig, ax = plt.subplots(3, 1, figsize=(8, 6.5), sharex=True)
+    ax[0].plot(t, tab["pg"], label="pg")
+    ax[0].plot(t, tab["eqg"], label="eq", lw=0.8)
+    ax[0].plot(t, tab["done"], label="done")
+    ax[0].plot(t, tab["loopc"], "--", label="bench loop closed", lw=0.8)
+    ax[0].set_ylabel("V")
+    ax[0].legend(loc="upper left", fontsize=7, ncol=4)
+    ax[1].plot(t, [v for v in tab["vod"]], lw=0.8)
+    ax[1].set_ylabel("V(outp)-V(outn) [V]")
+    code = []
+    for i in range(len(t)):
+        mag = sum((1 if tab[f"t{k}"][i] > 0.6 else 0) << k for k in range(5))
+        code.append(mag if tab["t5"][i] > 0.6 else -mag)
+    ax2 = ax[2]
+    ax2.step(t, code, where="post", color="C2")
+    ax2.set_ylabel("trim code (signed)")
+    ax2.set_xlabel("time [us]")
+    fig.suptitle(f"cal, tt, seed 1, schematic: offset {figs['offset_before_mv']:.2f} mV before, "
+                 f"{figs['offset_after_mv']:.3f} mV after, done {figs['t_done_us']:.2f} us after pg",
+                 fontsize=9)
+    fig.tight_layout()
+    fig.savefig(os.path.join(ROOT, "docs", "cal_tt.png"), dpi=90)
+
+
+def ac_plot(d):
+    tab = measure.read_table(os.path.join(d, "ac.dat"))
+    figs = measure.ac(d)
+    f, mag, ph = tab["frequency"], tab["hmag"], tab["hph"]
+    fig, ax = plt.subplots(2, 1, figsize=(7, 5), sharex=True)
+    import math
+    ax[0].semilogx(f, [20 * math.log10(max(m, 1e-12)) for m in mag])
+    ax[0].axhline(0, color="k", lw=0.5)
+    ax[0].set_ylabel("gain [dB]")
+    ax[1].semilogx(f, ph)
+    ax[1].set_ylabel("phase [deg]")
+    ax[1].set_xlabel("frequency [Hz]")
+    fig.suptitle(f"ac, tt, schematic: {figs['gain_db']:.1f} dB, unity gain at "
+                 f"{figs['ugbw_mhz']:.1f} MHz, 1 pF per output", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(os.path.join(ROOT, "docs", "ac_tt.png"), dpi=90)
+
+
+if __name__ == "__main__":
+    cal_plot(run("cal"))
+    ac_plot(run("ac"))

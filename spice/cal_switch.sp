@@ -1,0 +1,59 @@
+* cal_switch: input, first-stage and output switches of PeggedOffsetOTA's calibration.
+*
+* Ports: vdd vss inp inn d1p d1n outp outn cal eq gp gn vcm
+*   inp/inn: the IP's input pins (the source stays live during calibration);
+*   gp/gn:   the core's gate nodes.
+*   cal low:  series gates inp-gp and inn-gn on (R_on <= 300 Ohm, 0.4-0.8 V, every corner).
+*   cal high: series gates off; gp and gn each tied to vcm (so the gates are shorted together
+*             through vcm while the source keeps driving the open pins).
+*   eq high:  d1p-d1n and outp-outn shorted (R_on(outp-outn) <= 1 kOhm at 0.45-0.6 V, every corner).
+*   cal and eq come from kit buffers; their complements are made here.
+*
+* Sizing basis (a sweep of a transmission gate at fixed total width, 1 uA through it, nodes
+* 0.4-0.8 V): at ss_cold (1.08 V, -40 C) both devices sit near threshold at mid-rail. Minimum-L
+* gates there read 10x their typical resistance (thresholds 0.57 V n with body effect, 0.59 V p);
+* L = 0.25 um lowers both thresholds (this kit's halo devices) and gives the least R x gate
+* area. With both gates overdriven by only ~0.1 V, the NMOS (gate at 1.08 V, Vs <= 0.6 V) is
+* worth as much as the PMOS there: at 30 um in all, equal widths read 1405 Ohm worst over
+* 0.4-0.8 V at ss_cold (L = 0.25 um); weighting to the PMOS only lost (L = 0.3 um: p = 2n, 3n,
+* 4n read 1.4x, 2.1x, 3.2x the equal-width figure), so the gates here are balanced.
+* Measured (1 uA through each gate; worst over the range; ss_cold / tt / ff_hot):
+*   series 0.4-0.8 V: 288 / 100 / 44 Ohm; outp-outn 0.45-0.6 V: 872 / 143 / 90 Ohm;
+*   d1p-d1n 0.45-0.8 V: 6.7k / 2.0k / 0.9k Ohm; shunt to vcm: 3.9k / 0.63k / 0.39k Ohm.
+* Cost: the series gates put 0.41-0.54 pF (both sides of the switch together) on each input;
+* the open equaliser 30 fF on each output.
+* Multi-finger devices: junction areas as W x 0.2 um (shared strips), perimeters W/2 + 2 um.
+
+.subckt cal_switch vdd vss inp inn d1p d1n outp outn cal eq gp gn vcm
+* ---- complements (calb drives the series NMOS and shunt PMOS, ~0.3 pF; eqb the eq PMOS,
+* ~0.1 pF: edges of a few ns)
+XMic_p calb cal vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.2p ad=1.2p ps=5u pd=5u
+XMic_n calb cal vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMie_p eqb eq vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMie_n eqb eq vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+
+* ---- series gates, on while cal low: 76 um for each device reads <= 300 Ohm at
+* ss_cold, 0.4-0.8 V (worst at 0.65 V, where the NMOS is nearly off)
+XMsp_n gp calb inp vss sg13_lv_nmos w=76u l=0.25u ng=8 as=15.2p ad=15.2p ps=40u pd=40u
+XMsp_p gp cal inp vdd sg13_lv_pmos w=76u l=0.25u ng=8 as=15.2p ad=15.2p ps=40u pd=40u
+XMsn_n gn calb inn vss sg13_lv_nmos w=76u l=0.25u ng=8 as=15.2p ad=15.2p ps=40u pd=40u
+XMsn_p gn cal inn vdd sg13_lv_pmos w=76u l=0.25u ng=8 as=15.2p ad=15.2p ps=40u pd=40u
+
+* ---- shunt gates, on while cal high: gp and gn to vcm. Only leakage of the open series
+* gates flows here (nA at ff_hot), so a few kOhm leaves uV between the gates; small, so
+* that they load gp/gn little while off.
+XMhp_n gp cal vcm vss sg13_lv_nmos w=6u l=0.25u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u
+XMhp_p gp calb vcm vdd sg13_lv_pmos w=6u l=0.25u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u
+XMhn_n gn cal vcm vss sg13_lv_nmos w=6u l=0.25u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u
+XMhn_p gn calb vcm vdd sg13_lv_pmos w=6u l=0.25u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u
+
+* ---- output equaliser, on while eq: R_on <= 1 kOhm at 0.45-0.6 V and ss_cold, stronger
+* than the second stage (1/gm6 ~ 0.4 kOhm: the step gm6 Vos2 R_on/2 stays a few mV)
+XMeo_n outp eq outn vss sg13_lv_nmos w=26u l=0.25u ng=4 as=5.2p ad=5.2p ps=15u pd=15u
+XMeo_p outp eqb outn vdd sg13_lv_pmos w=26u l=0.25u ng=4 as=5.2p ad=5.2p ps=15u pd=15u
+
+* ---- first-stage equaliser: d1p/d1n are high-impedance nodes (~0.1 MOhm) carrying Cc;
+* ~10 kOhm worst case brings them together in tens of ns, well inside the 250 ns of eq
+XMed_n d1p eq d1n vss sg13_lv_nmos w=4u l=0.25u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMed_p d1p eqb d1n vdd sg13_lv_pmos w=4u l=0.25u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+.ends cal_switch

@@ -1,0 +1,355 @@
+"""Known answers for benches/measure.py: each signal below has a figure worked out by hand
+or in closed form, tight enough to catch a factor of 2, a swapped edge or a swapped sign;
+where the code picks a worst, unequal values are given in both orders; missing and garbled
+inputs must fail."""
+import cmath
+import math
+import os
+import shutil
+import sys
+
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "benches"))
+import measure as m  # noqa: E402
+
+CASES = os.path.join(HERE, "cases")
+
+
+def write(d, name, cols):
+    names = list(cols)
+    n = len(cols[names[0]])
+    with open(os.path.join(d, name), "w") as f:
+        f.write(" ".join(names) + "\n")
+        for i in range(n):
+            f.write(" ".join(f"{cols[k][i]:.12e}" for k in names) + "\n")
+
+
+def logspace(a, b, per_dec=50):
+    n = int((b - a) * per_dec) + 1
+    return [10 ** (a + (b - a) * i / (n - 1)) for i in range(n)]
+
+
+# ---------------------------------------------------------------- inputs that must fail
+
+@pytest.mark.parametrize("fname,bench", [("garbled_step.dat", "step"),
+                                         ("headerless_step.dat", "step"),
+                                         ("short_row_ac.dat", "ac")])
+def test_garbled_files_fail(tmp_path, fname, bench):
+    shutil.copy(os.path.join(CASES, fname), tmp_path / f"{bench}.dat")
+    with pytest.raises(m.MeasureError):
+        m.BENCHES[bench](str(tmp_path))
+
+
+@pytest.mark.parametrize("bench", sorted(m.BENCHES))
+def test_missing_file_fails(tmp_path, bench):
+    with pytest.raises(m.MeasureError):
+        m.BENCHES[bench](str(tmp_path))
+
+
+def test_missing_column_fails(tmp_path):
+    write(tmp_path, "power.dat", {"time": [0, 1e-6], "vdd": [1.2, 1.2]})
+    with pytest.raises(m.MeasureError):
+        m.power(str(tmp_path))
+
+
+def test_cli_exit_codes(tmp_path):
+    assert m.main(["measure.py", "power", str(tmp_path)]) == 1
+    assert m.main(["measure.py", "nobench", str(tmp_path)]) == 2
+
+
+# ---------------------------------------------------------------- ac
+
+def test_ac_single_pole(tmp_path):
+    # H = 1000 / (1 + j f / 50 kHz): 60 dB, unity crossing at sqrt(1000^2 - 1) x 50 kHz
+    f = logspace(0, 9, 40)
+    h = [1000 / complex(1, x / 5e4) for x in f]
+    write(tmp_path, "ac.dat", {"frequency": f, "hmag": [abs(x) for x in h],
+                               "hph": [math.degrees(cmath.phase(x)) for x in h]})
+    r = m.ac(str(tmp_path))
+    assert r["gain_db"] == pytest.approx(60.0, abs=0.01)
+    assert r["ugbw_mhz"] == pytest.approx(49.99975, rel=2e-3)
+    assert r["pm_open_deg"] == pytest.approx(90.0, abs=0.1)
+
+
+@pytest.mark.parametrize("fnd", [150e6, 50e6])
+def test_ac_open_loop_margin(tmp_path, fnd):
+    # a second pole at fnd: margin = 180 - atan(fu/50k) - atan(fu/fnd) at the crossing fu
+    f = logspace(0, 9, 80)
+    h = [1000 / (complex(1, x / 5e4) * complex(1, x / fnd)) for x in f]
+    ph, prev = [], 0.0
+    for x in h:  # continuous phase, as ngspice's cph gives it
+        p = math.degrees(cmath.phase(x))
+        p -= 360.0 * round((p - prev) / 360.0)
+        ph.append(p)
+        prev = p
+    write(tmp_path, "ac.dat", {"frequency": f, "hmag": [abs(x) for x in h], "hph": ph})
+    r = m.ac(str(tmp_path))
+    fu = r["ugbw_mhz"] * 1e6
+    assert abs(h[0]) * 1 == pytest.approx(1000, rel=1e-6)
+    want = 180 - math.degrees(math.atan(fu / 5e4) + math.atan(fu / fnd))
+    assert r["pm_open_deg"] == pytest.approx(want, abs=0.5)
+    assert (r["pm_open_deg"] > 60) == (fnd > 100e6)
+
+
+# ---------------------------------------------------------------- loop (Tian's probe)
+
+def probe_runs(A, zo, zi):
+    """Solve the probe circuit: a source -A*v(y) behind zo drives node x; node y is loaded by
+    zi; the probe Vi runs from x to y and Ii injects into x. Returns (vx1, ix1, vx2, ix2)."""
+    out = []
+    for va, ia in ((1, 0), (0, 1)):
+        # v_y = v_x - va; i = v_y / zi; (-A v_y - v_x)/zo + ia - v_y/zi = 0
+        # => v_x (-A - 1)/zo - v_x/zi + va (A/zo + 1/zi) + ia = 0
+        vx = (va * (A / zo + 1 / zi) + ia) / ((A + 1) / zo + 1 / zi)
+        out += [vx, (vx - va) / zi]
+    return out
+
+
+def two_pole(f, a0, p1, p2):
+    return a0 / (complex(1, f / p1) * complex(1, f / p2))
+
+
+@pytest.mark.parametrize("p2", [60e6, 200e6])
+def test_tian_recovers_return_ratio_and_margin(tmp_path, p2):
+    zo, zi = 2e3, 50e3
+    f = logspace(0, 10, 200)
+    cols = {k: [] for k in ("frequency", "vx1r", "vx1i", "ix1r", "ix1i",
+                            "vx2r", "vx2i", "ix2r", "ix2i")}
+    true_T = []
+    for x in f:
+        A = two_pole(x, 1000.0, 50e3, p2)
+        vx1, ix1, vx2, ix2 = probe_runs(A, zo, zi)
+        T = m.tian_loop_gain(vx1, ix1, vx2, ix2)
+        assert T == pytest.approx(A * zi / (zi + zo), rel=1e-9)
+        true_T.append(A * zi / (zi + zo))
+        cols["frequency"].append(x)
+        for n, v in (("vx1", vx1), ("ix1", ix1), ("vx2", vx2), ("ix2", ix2)):
+            cols[n + "r"].append(v.real)
+            cols[n + "i"].append(v.imag)
+    write(tmp_path, "loop_dm.dat", cols)
+    fc, pm = m.loop_file(str(tmp_path / "loop_dm.dat"))
+    # closed form: |T(fc)| = 1, PM = 180 - atan(fc/p1) - atan(fc/p2)
+    lo, hi = 1e5, 1e10
+    g = 1000.0 * zi / (zi + zo)
+    for _ in range(200):
+        mid = math.sqrt(lo * hi)
+        if g / (math.hypot(1, mid / 50e3) * math.hypot(1, mid / p2)) > 1:
+            lo = mid
+        else:
+            hi = mid
+    pm_true = 180 - math.degrees(math.atan(lo / 50e3) + math.atan(lo / p2))
+    assert fc == pytest.approx(lo, rel=5e-3)
+    assert pm == pytest.approx(pm_true, abs=0.3)
+
+
+def test_loop_positive_feedback_has_negative_margin(tmp_path):
+    # T = -A: 180 deg at DC, +90 deg past the first pole, about +63 deg at the crossing near
+    # 50 MHz: as a lag that is -297 deg, a margin of -117 deg, which fails any row
+    f = logspace(0, 10, 200)
+    T = [-two_pole(x, 1000.0, 50e3, 1e8) for x in f]
+    fc, pm = m.phase_margin(f, T)
+    assert pm < -100
+
+
+def test_loop_inner_positive_path_margin(tmp_path):
+    # a return ratio that is negative real in mid-band (an inner positive loop, one RHP pole)
+    # and crosses 1 at -114 deg: the margin is 66 deg
+    f = logspace(2, 9, 300)
+    fc_true = 1e7
+    # build T = k * exp(j*phi(f)) with |T| = fc/f above 1e5 and phi from -180 to -114 at fc
+    T = []
+    for x in f:
+        mag = 50.0 if x < 2e5 else 50.0 * 2e5 / x
+        phi = -180.0 + 66.0 * min(1.0, math.log10(max(x, 1e5) / 1e5) / 2.0)
+        T.append(cmath.rect(mag, math.radians(phi)))
+    fc, pm = m.phase_margin(f, T)
+    assert fc == pytest.approx(fc_true, rel=0.02)
+    assert pm == pytest.approx(66.0, abs=0.5)
+
+
+def test_loop_reports_both_margins(tmp_path):
+    # DM loop with a far second pole, CM loop with a near one: each file gives its own margin
+    for name, p2 in (("loop_dm.dat", 300e6), ("loop_cm.dat", 40e6)):
+        cols = {k: [] for k in ("frequency", "vx1r", "vx1i", "ix1r", "ix1i",
+                                "vx2r", "vx2i", "ix2r", "ix2i")}
+        for x in logspace(0, 10, 100):
+            vals = probe_runs(two_pole(x, 1000.0, 50e3, p2), 2e3, 50e3)
+            cols["frequency"].append(x)
+            for n, v in zip(("vx1", "ix1", "vx2", "ix2"), vals):
+                cols[n + "r"].append(v.real)
+                cols[n + "i"].append(v.imag)
+        write(tmp_path, name, cols)
+    r = m.loop(str(tmp_path))
+    assert r["pm_diff_deg"] > 75 and r["pm_cm_deg"] < 60
+
+
+# ---------------------------------------------------------------- step
+
+def step_record(tau_rise, tau_fall):
+    # vin steps -0.2 -> +0.2 V at 50 ns and back at 450 ns (1 ns edges); vout = -vin through
+    # a first-order lag: 0.1% settling = tau ln(1000) after the edge's middle (+0.5 ns ramp)
+    t = [i * 0.1e-9 for i in range(8501)]
+    vin, vout = [], []
+    for x in t:
+        if x < 50e-9:
+            vi, vo = -0.2, 0.2
+        elif x < 450e-9:
+            vi = min(0.2, -0.2 + 0.4 * (x - 50e-9) / 1e-9)
+            vo = -0.2 + 0.4 * math.exp(-max(0.0, x - 50.5e-9) / tau_rise)
+        else:
+            vi = max(-0.2, 0.2 - 0.4 * (x - 450e-9) / 1e-9)
+            vo = 0.2 - 0.4 * math.exp(-max(0.0, x - 450.5e-9) / tau_fall)
+        vin.append(vi)
+        vout.append(vo)
+    return {"time": t, "vin": vin, "vout": vout}
+
+
+@pytest.mark.parametrize("tr,tf", [(10e-9, 5e-9), (5e-9, 10e-9)])
+def test_step_worst_of_both_directions(tmp_path, tr, tf):
+    write(tmp_path, "step.dat", step_record(tr, tf))
+    r = m.step(str(tmp_path))
+    assert r["t_settle_ns"] == pytest.approx(10 * math.log(1000), abs=0.3)
+    assert r["t_settle_rise_ns"] == pytest.approx(tr * 1e9 * math.log(1000), abs=0.3)
+    assert r["t_settle_fall_ns"] == pytest.approx(tf * 1e9 * math.log(1000), abs=0.3)
+
+
+def test_step_unsettled_record_fails(tmp_path):
+    write(tmp_path, "step.dat", step_record(150e-9, 5e-9))
+    with pytest.raises(m.MeasureError):
+        m.step(str(tmp_path))
+
+
+# ---------------------------------------------------------------- headroom
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_headroom_least_margin(tmp_path, order):
+    devs = [("m1", 0.30, 0.20), ("tail", 0.15, 0.10)]  # margins 100 mV and 50 mV
+    if order:
+        devs.reverse()
+    cols = {}
+    for n, vds, vdsat in devs:
+        cols["vds_" + n], cols["vdsat_" + n] = [vds], [vdsat]
+    write(tmp_path, "headroom.dat", cols)
+    assert m.headroom(str(tmp_path))["sat_margin_mv"] == pytest.approx(50.0, abs=1e-6)
+
+
+def test_headroom_negative_margin(tmp_path):
+    write(tmp_path, "headroom.dat", {"vds_m1": [0.08], "vdsat_m1": [0.10]})
+    assert m.headroom(str(tmp_path))["sat_margin_mv"] == pytest.approx(-20.0, abs=1e-6)
+
+
+# ---------------------------------------------------------------- startup
+
+@pytest.mark.parametrize("taus", [(0.1e-6, 0.2e-6), (0.2e-6, 0.1e-6)])
+def test_startup_time(tmp_path, taus):
+    # outputs rise from 0 toward 0.6 V from t = 1 us with time constants 0.1 and 0.2 us:
+    # within 5 mV when 0.6 exp(-(t-1us)/tau) = 5 mV, t = 1 us + tau ln(120)
+    t = [i * 1e-9 for i in range(4001)]
+    cols = {"time": t, "vdd": [1.2] * len(t), "vcm": [0.6] * len(t)}
+    for n, tau in zip(("outp", "outn"), taus):
+        cols[n] = [0.0 if x < 1e-6 else 0.6 - 0.6 * math.exp(-(x - 1e-6) / tau) for x in t]
+    write(tmp_path, "startup.dat", cols)
+    r = m.startup(str(tmp_path))
+    assert r["t_start_us"] == pytest.approx(1 + 0.2 * math.log(120), abs=0.003)
+
+
+def test_startup_stuck_output_fails(tmp_path):
+    t = [i * 1e-9 for i in range(4001)]
+    write(tmp_path, "startup.dat", {"time": t, "vcm": [0.6] * len(t),
+                                    "outp": [1.2] * len(t), "outn": [0.6] * len(t)})
+    with pytest.raises(m.MeasureError):
+        m.startup(str(tmp_path))
+
+
+# ---------------------------------------------------------------- power
+
+def test_power_mean(tmp_path):
+    # 400 uA for the first half, 600 uA for the second: 500 uA x 1.2 V = 0.6 mW
+    t = [i * 1e-9 for i in range(1001)]
+    i = [400e-6 if x < 0.5e-6 else 600e-6 for x in t]
+    write(tmp_path, "power.dat", {"time": t, "vdd": [1.2] * len(t), "idd": i})
+    r = m.power(str(tmp_path))
+    assert r["power_mw"] == pytest.approx(0.6, rel=2e-3)
+    assert r["idd_ua"] == pytest.approx(500, rel=2e-3)
+
+
+def test_power_wrong_sign_fails(tmp_path):
+    t = [0, 1e-6]
+    write(tmp_path, "power.dat", {"time": t, "vdd": [1.2, 1.2], "idd": [-1e-4, -1e-4]})
+    with pytest.raises(m.MeasureError):
+        m.power(str(tmp_path))
+
+
+# ---------------------------------------------------------------- trim
+
+@pytest.mark.parametrize("vp,vn", [(14e-3, -10e-3), (12e-3, -12e-3)])
+def test_trim_range_is_smaller_shift(tmp_path, vp, vn):
+    # from vos0 = 1 mV: shifts +13/-11 and +11/-13; range 11 mV either way
+    write(tmp_path, "trim.dat", {"vos0": [1e-3], "vosp": [vp], "vosn": [vn]})
+    r = m.trim(str(tmp_path))
+    assert r["range_mv"] == pytest.approx(11.0, abs=1e-6)
+    assert r["lsb_mv"] == pytest.approx(24 / 62, abs=1e-6)
+
+
+def test_trim_reversed_sign_is_negative(tmp_path):
+    write(tmp_path, "trim.dat", {"vos0": [0.0], "vosp": [-13e-3], "vosn": [13e-3]})
+    r = m.trim(str(tmp_path))
+    assert r["range_mv"] == pytest.approx(-13.0, abs=1e-6)
+    assert r["shift_pos_mv"] < 0 < r["shift_neg_mv"]
+
+
+# ---------------------------------------------------------------- cal
+
+def cal_record(vb, va, residues, code_bits, t_pg=3e-6, t_done=12.7e-6):
+    """Loop closed 0-2.5 us and 13.5-16 us; pg rises at t_pg; eq pulses of 250 ns every 1 us
+    from 5.5 us; done rises at t_done."""
+    dt = 2e-9
+    t = [i * dt for i in range(int(16e-6 / dt) + 1)]
+    eq_falls = [5.75e-6 + k * 1e-6 for k in range(len(residues))]
+    cols = {k: [] for k in ("time", "vdd", "pg", "done", "eqg", "loopc", "vid", "vod",
+                            "t0", "t1", "t2", "t3", "t4", "t5")}
+    for x in t:
+        cols["time"].append(x)
+        cols["vdd"].append(1.2)
+        cols["pg"].append(1.2 if x >= t_pg else 0.0)
+        cols["done"].append(1.2 if x >= t_done else 0.0)
+        cols["eqg"].append(1.2 if any(f - 250e-9 <= x < f for f in eq_falls) else 0.0)
+        closed = x < 2.5e-6 or 13.5e-6 <= x
+        cols["loopc"].append(1.2 if closed else 0.0)
+        cols["vid"].append(vb if x < 2.5e-6 else va)
+        vod = 0.0
+        for f, r in zip(eq_falls, residues):
+            if f - 300e-9 <= x < f + 500e-9:
+                # 0.5 mV (sign of r) left through the equalised interval, then a ramp that
+                # reaches the residue 15 ns after the release
+                vod = math.copysign(0.5e-3, r) + (r - math.copysign(0.5e-3, r)) * min(
+                    1.0, max(0.0, x - f) / 15e-9)
+        cols["vod"].append(vod)
+        for k in range(6):
+            cols[f"t{k}"].append(1.2 * code_bits[k] if x >= t_done else 0.0)
+    return cols
+
+
+@pytest.mark.parametrize("res", [[1e-3, -4e-3, 2e-3], [2e-3, 1e-3, 4e-3]])
+def test_cal_figures(tmp_path, res):
+    bits = [1, 0, 1, 0, 0, 1]  # t0..t5: sign 1, magnitude 5
+    write(tmp_path, "cal.dat", cal_record(-5e-3, 0.2e-3, res, bits))
+    r = m.cal(str(tmp_path))
+    assert r["offset_before_mv"] == pytest.approx(5.0, rel=1e-3)
+    assert r["offset_before_sign"] == -1
+    assert r["offset_after_mv"] == pytest.approx(0.2, rel=1e-3)
+    assert r["offset_after_sign"] == 1
+    assert r["t_done_us"] == pytest.approx(9.7, abs=0.005)
+    assert r["eq_out20_mv"] == pytest.approx(4.0, rel=0.02)
+    assert r["eq_step_mv"] == pytest.approx(0.5, rel=0.02)
+    assert r["decisions"] == 3
+    assert r["code_mag"] == 5 and r["code_sign"] == 1
+
+
+def test_cal_without_done_fails(tmp_path):
+    cols = cal_record(1e-3, 1e-4, [1e-3], [0] * 6, t_done=20e-6)
+    write(tmp_path, "cal.dat", cols)
+    with pytest.raises(m.MeasureError):
+        m.cal(str(tmp_path))
