@@ -23,6 +23,8 @@ build/rtl/trim_sar_cosim.vvp: rtl/trim_sar_cosim.sv rtl/trim_sar.sv
 
 main: rtl
 	signoff sim signoff/pegged_ota.toml cal --corner tt
+	@for d in build/signoff/pegged_ota.sim.cal/spec/cal/tt*; do \
+	  echo "== $$(basename $$d):"; grep -E '^(t_done_us|code_sign|code_mag|offset_before_mv|offset_before_sign|offset_after_mv|offset_after_sign) =' $$d/post.log; done
 
 test: rtl pytest signoff pending
 

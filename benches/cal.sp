@@ -55,18 +55,19 @@ Ct0 trim0 0 5f
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-save v(vdd) v(pg) v(done) v(xdut.eqb) v(loopc) v(inp) v(inn) v(outp) v(outn)
+save v(vdd) v(pg) v(done) v(xdut.eqb) v(xdut.lclkb) v(loopc) v(inp) v(inn) v(outp) v(outn)
 + v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 tran 1n 16.4u 0 2n
 let vid = v(inp) - v(inn)
 let vod = v(outp) - v(outn)
 let eqg = v(xdut.eqb)
+let lclkg = v(xdut.lclkb)
 let t5 = v(trim5)
 let t4 = v(trim4)
 let t3 = v(trim3)
 let t2 = v(trim2)
 let t1 = v(trim1)
 let t0 = v(trim0)
-wrdata cal.dat vdd pg done eqg loopc vid vod t5 t4 t3 t2 t1 t0
+wrdata cal.dat vdd pg done eqg lclkg loopc vid vod t5 t4 t3 t2 t1 t0
 .endc
 .end

@@ -37,28 +37,45 @@ def cal_plot(d):
     tab = measure.read_table(os.path.join(d, "cal.dat"))
     figs = measure.cal(d)
     t = [x * 1e6 for x in tab["time"]]
-    fig, ax = plt.subplots(3, 1, figsize=(8, 6.5), sharex=True)
-    ax[0].plot(t, tab["pg"], label="pg")
-    ax[0].plot(t, tab["eqg"], label="eq", lw=0.8)
-    ax[0].plot(t, tab["done"], label="done")
-    ax[0].plot(t, tab["loopc"], "--", label="bench loop closed", lw=0.8)
-    ax[0].set_ylabel("V")
-    ax[0].legend(loc="upper left", fontsize=7, ncol=4)
-    ax[1].plot(t, [v for v in tab["vod"]], lw=0.8)
-    ax[1].set_ylabel("V(outp)-V(outn) [V]")
     code = []
     for i in range(len(t)):
         mag = sum((1 if tab[f"t{k}"][i] > 0.6 else 0) << k for k in range(5))
         code.append(mag if tab["t5"][i] > 0.6 else -mag)
-    ax2 = ax[2]
-    ax2.step(t, code, where="post", color="C2")
-    ax2.set_ylabel("trim code (signed)")
-    ax2.set_xlabel("time [us]")
+    fig = plt.figure(figsize=(9, 7.5))
+    gs = fig.add_gridspec(4, 2, height_ratios=[1, 1.2, 1, 1.4])
+    a0 = fig.add_subplot(gs[0, :])
+    a0.plot(t, tab["pg"], label="pg")
+    a0.plot(t, tab["eqg"], label="eq", lw=0.8)
+    a0.plot(t, tab["done"], label="done")
+    a0.plot(t, tab["loopc"], "--", label="bench loop closed", lw=0.8)
+    a0.set_ylabel("V")
+    a0.legend(loc="upper left", fontsize=7, ncol=4)
+    a1 = fig.add_subplot(gs[1, :], sharex=a0)
+    a1.plot(t, tab["vod"], lw=0.8)
+    a1.set_ylabel("outp-outn [V]")
+    a2 = fig.add_subplot(gs[2, :], sharex=a0)
+    a2.step(t, code, where="post", color="C2")
+    a2.set_ylabel("trim code")
+    a2.set_xlabel("time [us]")
+    # one integrating decision, the sign decision: eq releases, the output ramps, lclk reads it
+    rel = [x * 1e6 for x in measure.crossings(tab["time"], tab["eqg"], 0.6, -1)]
+    lo, hi = rel[0] - 0.35, rel[0] + 0.85
+    sel = [i for i, x in enumerate(t) if lo <= x <= hi]
+    a3 = fig.add_subplot(gs[3, 0])
+    a3.plot([t[i] for i in sel], [tab["eqg"][i] for i in sel], label="eq", color="C1")
+    a3.plot([t[i] for i in sel], [tab["lclkg"][i] for i in sel], label="lclk", color="C4")
+    a3.set_ylabel("V")
+    a3.set_xlabel("time [us], sign decision")
+    a3.legend(fontsize=7)
+    a4 = fig.add_subplot(gs[3, 1])
+    a4.plot([t[i] for i in sel], [tab["vod"][i] * 1e3 for i in sel])
+    a4.set_ylabel("outp-outn [mV]")
+    a4.set_xlabel("time [us], sign decision")
     fig.suptitle(f"cal, tt, seed 1, schematic: offset {figs['offset_before_mv']:.2f} mV before, "
                  f"{figs['offset_after_mv']:.3f} mV after, done {figs['t_done_us']:.2f} us after pg",
                  fontsize=9)
     fig.tight_layout()
-    fig.savefig(os.path.join(ROOT, "docs", "cal_tt.png"), dpi=90)
+    fig.savefig(os.path.join(ROOT, "docs", "cal_tt.png"), dpi=80)
 
 
 def ac_plot(d):

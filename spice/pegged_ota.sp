@@ -47,7 +47,7 @@ Aout [dt5 dt4 dt3 dt2 dt1 dt0 ddone dcal deq dlclk]
 + [lt5 lt4 lt3 lt2 lt1 lt0 ldone lcal leq llclk] pg_out
 
 * ---- kit buffers between the logic and every analog gate it drives
-* buf_1 where the load is a few small gates (DAC steering, the latch's clock input);
+* buf_1 where the load is a few small gates (DAC routing, the latch's clock input);
 * buf_4 for eq and cal, which each drive the long-L transmission gates of cal_switch
 Xb_t5 t5b lt5 vdd vss sg13g2_buf_1
 Xb_t4 t4b lt4 vdd vss sg13g2_buf_1

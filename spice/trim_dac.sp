@@ -23,7 +23,7 @@
 * Matching: sigma(Vth) = 3.9 mV/sqrt(76.8) = 0.45 mV, dW 4 nm/1.6 um: sigma(I) about 0.6%, so
 * the MSB step (31 units' errors) has sigma about 3.3% of an LSB (10 seeds at tt), 0.023 mV at
 * ss_hot. Systematic MSB-step error < 0.016 LSB at every corner.
-* Steering: x -> (en) -> y -> (s) -> d1n | (sb) -> d1p, and x -> (enb) -> vdd. NMOS switches at
+* Routing: x -> (en) -> y -> (s) -> d1n | (sb) -> d1p, and x -> (enb) -> vdd. NMOS switches at
 * L = 0.5 um (lower Vth than minimum L in this kit, so x sits near 0.6 V at 1.08 V, -40 C, far
 * above the ~0.25 V the cell needs), their widths in proportion to the weight so every weight's
 * x sits at the same voltage (equal switches left the 16-unit x 0.1 V lower: -0.1 LSB at the
@@ -42,7 +42,7 @@ XMu nu vb vss vss sg13_lv_nmos w=0.8u l=48u ng=1 as=0.27p ad=0.27p ps=2.28u pd=2
 XMc x vb nu vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends trim_dac_half
 
-* ---- steering of one weight: en routes x to y, s/sb pick the side, enb dumps x to vdd
+* ---- routing of one weight: en routes x to y, s/sb pick the side, enb dumps x to vdd
 * pos = node sunk when s = 1, neg = node sunk when s = 0
 .subckt trim_dac_steer vdd vss x pos neg en enb s sb w=0.4u
 XMen y en x vss sg13_lv_nmos w={w} l=0.5u ng=1 as={0.34u*w} ad={0.34u*w} ps={2*w+0.68u} pd={2*w+0.68u}

@@ -71,7 +71,7 @@ Other figures of the same CI run: trim range 12.47–21.54 mV over the corners, 
 at every corner; six decisions a calibration; supply current 447 uA at tt. The mismatch
 draws of the kit give raw offsets up to 0.65 mV over 30 draws, so a calibration here moves
 the code by 0 to 2 LSB; the trim's full range is shown by `trim`, and the planted fault
-(the DAC's sign steering swapped) drives the code to full scale and fails `function_tt`.
+(the DAC's sign routing swapped) drives the code to full scale and fails `function_tt`.
 
 Plots (typical corner, schematic): a calibration, seed 1, from `make plots`:
 ![calibration at tt](docs/cal_tt.png)

@@ -85,7 +85,7 @@ half cell); 8.1 uA drawn in all, constant with the code. Cell: self-cascoded (So
 1.6u/48u under mc 4u/1u on one gate; the diode is built of the same cells, so each mu sits at
 the diode's Vds (0.12-0.27 V over the corners) and the copy is exact without a cascode bias
 branch. Matching: 76.8 um^2 per unit, sigma(I) about 0.6%. Each weight is built from separate
-unit instances; steering switches (NMOS, L = 0.5 um) scale with the weight.
+unit instances; routing switches (NMOS, L = 0.5 um) scale with the weight.
 
 | corner | range mV (trim) | LSB mV | MSB-step DNL, nominal | half cell (LSB) |
 |---|---|---|---|---|
@@ -133,7 +133,7 @@ decision budget) was kept. Three sizes were tried: 6u/2u (sigma 2.77 mV, 30 fF),
 **Design failures, cause and fix.**
 - DAC units 34% low (0.146 uA for 0.222): the diode was one 10.8 um device, the units 1.2 um
   (narrow-width Vth shift). Fix: the diode is built of the unit cells themselves.
-- MSB step -0.10 LSB at ss_cold: equal steering switches for all weights left the 16-unit node
+- MSB step -0.10 LSB at ss_cold: equal routing switches for all weights left the 16-unit node
   0.11 V below the 1-unit node, and the cells' finite output resistance turned that into
   current. Fix: switch widths in proportion to the weight (< 0.016 LSB at every corner).
 - Half cell at 0.457 of a unit at ss_cold when drawn at 0.6 um width (narrow-width effect);
