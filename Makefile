@@ -5,12 +5,16 @@
 #                 and the list of what is still open (signoff/pending)
 #   make sizing   gm/ID sweeps of sg13_lv behind the sizes in spice/ (docs/design-notes.md)
 #   make plots    the PNG plots in docs/ (a calibration transient, the ac Bode plot)
+#   make crossings  each block's shortest bench at the ranges' crossings, outside CI
+#                 (sweeps/crossings.toml); table into docs/design-notes.md
+#   make cal-range  calibration of +/-10.8 mV test offsets at ss_cold and ss_hot on patched
+#                 copies (tests/cases/offset_skew_*.patch), outside CI; table into docs/design-notes.md
 SHELL := /bin/bash
 PYTHON ?= python3
 IVERILOG ?= iverilog
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl main test pytest signoff pending sizing plots clean
+.PHONY: all rtl main test pytest signoff pending sizing plots clean crossings cal-range layout layout-png
 
 all: main
 
@@ -31,7 +35,7 @@ test: rtl pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 pending:
@@ -43,6 +47,28 @@ sizing:
 
 plots: rtl
 	$(PYTHON) docs/plots.py
+
+# outside CI: 7 benches x 4 crossing corners, 3 runs at once, one ngspice thread each
+crossings: rtl layout
+	$(PYTHON) sweeps/crossings.py
+
+# outside CI: 2 test offsets x 2 corners (cal and trim), on copies in build/cal-range/
+cal-range: rtl
+	$(PYTHON) sweeps/cal_range.py
+
+# the drawn OTA core: Magic with the kit's generators, then EXTBlock/nSD on the resistors
+MAGIC ?= magic
+PYTHON_EXE ?= python3
+layout: build/layout/ota_core.gds
+build/layout/ota_core.gds: layout/ota_core.tcl layout/fix_gds.py
+	@mkdir -p $(@D); rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/ota_core.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	@grep -q '^ota_core: bounding box' build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
+	$(PYTHON_EXE) layout/fix_gds.py $@
+
+# the committed picture of the drawn core (docs/layout_ota_core.png)
+layout-png: layout
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/ota_core.gds docs/layout_ota_core.png
 
 clean:
 	rm -rf build

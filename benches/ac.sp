@@ -1,5 +1,7 @@
 * ac: ota_core open loop, 1 pF per output, DC held by a bench L-C servo
-* Writes ac.dat: frequency, hmag = |v(outp)-v(outn)| for 1 V differential input, hph = phase (deg, continuous)
+* Writes ac.dat: frequency, hmag = |v(outp)-v(outn)| for 1 V differential input, hph = phase (deg,
+* continuous); cmag, cph: the core's own transfer (v(outp)-v(outn))/(v(gp)-v(gn)); imag, iph: the
+* input network's transfer (v(gp)-v(gn)) per volt of source (1 kOhm against the switch and gates)
 * Servo: 1 GH from each output to the opposite input closes a DC unity-gain loop (input CM = output
 * CM = vcm); 1 F couples the 1 kOhm-fed source. Both act below 1 Hz only.
 
@@ -32,13 +34,21 @@ Lfp outp inn 1G
 Lfn outn inp 1G
 
 .control
-save outp outn
+save outp outn gp gn
 ac dec 40 1 2G
+* hv: outputs over the source (the ugbw and gain rows); cv: the core's own transfer, outputs
+* over its gates gp-gn (the non-dominant pole, free of the input pole); iv: gates over source
 let hv = v(outp) - v(outn)
+let cv = hv / (v(gp) - v(gn))
+let iv = v(gp) - v(gn)
 let hmag = abs(hv)
 let hph = 180/pi*cph(hv)
+let cmag = abs(cv)
+let cph = 180/pi*cph(cv)
+let imag = abs(iv)
+let iph = 180/pi*cph(iv)
 set wr_singlescale
 set wr_vecnames
-wrdata ac.dat hmag hph
+wrdata ac.dat hmag hph cmag cph imag iph
 .endc
 .end

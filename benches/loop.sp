@@ -12,7 +12,8 @@
 *   DM: one probe in each feedback wire, x = outp (p side) / outn (n side), excited + / -.
 *   CM: one probe between cms (x) and cmi (y); elsewhere cms and cmi are joined.
 * Run 1: va = 1, ia = 0; run 2: va = 0, ia = 1. Writes loop_dm.dat and loop_cm.dat: frequency,
-* vx1r vx1i ix1r ix1i vx2r vx2i ix2r ix2i (v(x) and i(Vi) of each run; DM: the p-side probe).
+* vx1r vx1i ix1r ix1i vx2r vx2i ix2r ix2i (v(x) and i(Vi) of each run; DM: the p-side probe);
+* loop_dm.dat adds hcr hci, the open-loop copy's transfer (v(outp2)-v(outn2))/(v(gp2)-v(gn2)).
 .param vad=0 iad=0 vac=0 iac=0
 
 * supplies and bias
@@ -51,11 +52,42 @@ Cfn fbn inp 1p
 Lfp fbp inn 1G
 Lfn fbn inp 1G
 
+* The core's own transfer as this feedback loads it (for the non-dominant pole against the DM
+* crossover): an open-loop copy on nets of its own, its outputs loaded as in the loop (1 pF, and
+* the feedback cap into a node that holds the 1 pF input cap to the 1 kOhm source; only the
+* gate and switch capacitance of the loop's input node is missing), driven at its pins through
+* 1 kOhm, DC held by an L-C servo as in the `ac` bench. Its nets end in 2.
+Xbias2 vdd 0 ibias2 icore2 idac2 bias_mirror
+Ibias2 vdd ibias2 10u
+Xdac2 vdd 0 idac2 d1p2 d1n2 0 0 0 0 0 0 0 trim_dac
+Xsw2 vdd 0 inp2 inn2 d1p2 d1n2 outp2 outn2 0 0 gp2 gn2 vcm cal_switch
+Xlat2 vdd 0 outp2 outn2 0 q2 sa_latch
+Cq2 q2 0 10f
+Xdut2 vdd 0 gp2 gn2 outp2 outn2 d1p2 d1n2 vcm icore2 cms2 cms2 ota_core
+Cl_p2 outp2 0 1p
+Cl_n2 outn2 0 1p
+Cfp2 outp2 rn2 1p
+Cfn2 outn2 rp2 1p
+Cip2 rp2 srp2 1p
+Cin2 rn2 srn2 1p
+Rrp2 srp2 0 1k
+Rrn2 srn2 0 1k
+Rdp2 rp2 vcm 1G
+Rdn2 rn2 vcm 1G
+Vsp2 sp2 0 dc 0.6 ac 0.5
+Vsn2 sn2 0 dc 0.6 ac 0.5 180
+Rsp2 sp2 sp12 1k
+Rsn2 sn2 sn12 1k
+Cbp2 sp12 inp2 1
+Cbn2 sn12 inn2 1
+Lfp2 outp2 inn2 1G
+Lfn2 outn2 inp2 1G
+
 .control
 set wr_singlescale
 set wr_vecnames
-save outp cms vip#branch vic#branch
-* DM, run 1 and run 2
+save outp cms vip#branch vic#branch outp2 outn2 gp2 gn2
+* DM, run 1 and run 2; run 1 also gives the open-loop copy's transfer, outputs over gates
 alterparam vad=1
 reset
 ac dec 40 10 2G
@@ -63,6 +95,9 @@ let vx1r = real(v(outp))
 let vx1i = imag(v(outp))
 let ix1r = real(vip#branch)
 let ix1i = imag(vip#branch)
+let hc = (v(outp2) - v(outn2)) / (v(gp2) - v(gn2))
+let hcr = real(hc)
+let hci = imag(hc)
 alterparam vad=0
 alterparam iad=1
 reset
@@ -75,7 +110,9 @@ let vx1r = ac1.vx1r
 let vx1i = ac1.vx1i
 let ix1r = ac1.ix1r
 let ix1i = ac1.ix1i
-wrdata loop_dm.dat vx1r vx1i ix1r ix1i vx2r vx2i ix2r ix2i
+let hcr = ac1.hcr
+let hci = ac1.hci
+wrdata loop_dm.dat vx1r vx1i ix1r ix1i vx2r vx2i ix2r ix2i hcr hci
 * CM, run 1 and run 2
 alterparam iad=0
 alterparam vac=1

@@ -108,11 +108,62 @@ def unity_crossing(f, mag):
 
 # ---------------------------------------------------------------- benches
 
+def core_ac(d):
+    """The core alone (`core_ac` bench of signoff/ota_core.toml): the same open-loop figures
+    as `ac`, from core_ac.dat (frequency, hmag, hph)."""
+    return open_loop(os.path.join(d, "core_ac.dat"))
+
+
 def ac(d):
     """Open-loop differential gain at the lowest frequency, the unity-gain frequency, and the
     open-loop phase margin there (180 + phase, the phase taken from 0 at the lowest frequency):
-    with one non-dominant pole fnd it is 90 - atan(UGB / fnd), 72 deg at fnd = 3 UGB."""
+    with one non-dominant pole fnd it is 90 - atan(UGB / fnd), 72 deg at fnd = 3 UGB.
+    These are read from the source to the outputs (the rows). The non-dominant pole is read
+    from the core's own transfer, outputs over gates (cmag, cph), so that the input pole of
+    the 1 kOhm source against the switch and gate capacitance (imag, iph) is printed apart."""
     p = os.path.join(d, "ac.dat")
+    figs = open_loop(p)
+    tab = read_table(p)
+    f = column(tab, "frequency", p)
+    fu, fnd = nondominant_pole(f, column(tab, "cmag", p), column(tab, "cph", p))
+    figs.update({"ugbw_core_mhz": fu / 1e6, "p2_mhz": fnd / 1e6, "p2_ratio": fnd / fu,
+                 "f_in_mhz": phase_crossing(f, column(tab, "iph", p), -45.0) / 1e6})
+    return figs
+
+
+def phase_crossing(f, ph, level):
+    """First frequency where a phase (deg, continuous, starting near 0) falls through level,
+    interpolated in log frequency."""
+    if abs(ph[0]) > 45.0:
+        raise MeasureError(f"phase {ph[0]:.1f} deg at the lowest frequency, not near 0")
+    for i in range(1, len(f)):
+        if ph[i - 1] > level >= ph[i]:
+            a, b = ph[i - 1] - level, ph[i] - level
+            x0, x1 = math.log10(f[i - 1]), math.log10(f[i])
+            return 10 ** (x0 + (x1 - x0) * a / (a - b))
+    raise MeasureError(f"the phase never falls through {level:g} deg")
+
+
+def nondominant_pole(f, mag, ph):
+    """Unity-gain frequency of a transfer and its non-dominant pole, read as the frequency where
+    the phase reaches -135 deg: the dominant pole gives -90 deg there, so the rest of the
+    transfer lags 45 deg, as one real pole does at its own frequency. With Rz's zero and the
+    further poles of a real core, this is the pole that a single-pole model would need to
+    give the same phase there (lower than the highest pole, higher than the lowest)."""
+    fu, _ = unity_crossing(f, mag)
+    return fu, phase_crossing(f, ph, -135.0)
+
+
+def unwrap_deg(z):
+    """Continuous phase (deg) of a list of complex values, from the first one's principal value."""
+    out = [math.degrees(cmath.phase(z[0]))]
+    for k in range(1, len(z)):
+        a = math.degrees(cmath.phase(z[k]))
+        out.append(a + 360.0 * round((out[-1] - a) / 360.0))
+    return out
+
+
+def open_loop(p):
     tab = read_table(p)
     f, mag, ph = column(tab, "frequency", p), column(tab, "hmag", p), column(tab, "hph", p)
     if mag[0] <= 1.0:
@@ -162,10 +213,19 @@ def loop_file(path):
 
 
 def loop(d):
-    fdm, pmdm = loop_file(os.path.join(d, "loop_dm.dat"))
+    """Both margins, and the core's non-dominant pole against the DM loop's crossover: the pole
+    is read from the core's own transfer, outputs over gates (hcr, hci: real and imaginary
+    parts, from the DM run with the voltage injection), as it is loaded in this feedback."""
+    p = os.path.join(d, "loop_dm.dat")
+    fdm, pmdm = loop_file(p)
     fcm, pmcm = loop_file(os.path.join(d, "loop_cm.dat"))
+    tab = read_table(p)
+    f = column(tab, "frequency", p)
+    h = [complex(a, b) for a, b in zip(column(tab, "hcr", p), column(tab, "hci", p))]
+    _, fnd = nondominant_pole(f, [abs(x) for x in h], unwrap_deg(h))
     return {"pm_diff_deg": pmdm, "fc_diff_mhz": fdm / 1e6,
-            "pm_cm_deg": pmcm, "fc_cm_mhz": fcm / 1e6}
+            "pm_cm_deg": pmcm, "fc_cm_mhz": fcm / 1e6,
+            "p2_loop_mhz": fnd / 1e6, "p2_loop_ratio": fnd / fdm}
 
 
 def settle_times(t, vin, vout, tol=1e-3, tail=20e-9):
@@ -207,6 +267,62 @@ def step(d):
             "t_settle_fall_ns": ts[1] * 1e9}
 
 
+def cm_response(t, vin, vout, band=1e-3, tail=100e-9):
+    """Settling of a common-mode response after each edge of the common-mode source vin.
+
+    vout is V(outp)+V(outn). Its final value after an edge is the last sample before the next
+    edge (2 ns before it) or the record's end; vout must lie within band/4 of it over the last
+    `tail` seconds there, or the record is too short to tell. Returns, per edge in time order,
+    (settle time: from the edge's mid-level crossing to the last sample outside +-band of the
+    final value; lobes: the number of excursions outside the band, counting one more each time
+    the excursion's sign alternates, so a damped response gives 1-3 and a ringing one more;
+    peak deviation from the final value)."""
+    lo, hi = min(vin), max(vin)
+    if hi - lo <= 0:
+        raise MeasureError("cmstep: the source never steps")
+    mid = (lo + hi) / 2
+    edges = sorted(crossings(t, vin, mid, +1) + crossings(t, vin, mid, -1))
+    if len(edges) < 2 or not crossings(t, vin, mid, +1) or not crossings(t, vin, mid, -1):
+        raise MeasureError(f"cmstep: {len(edges)} source edge(s), both directions are needed")
+    out = []
+    for k, te in enumerate(edges):
+        tend = edges[k + 1] - 2e-9 if k + 1 < len(edges) else t[-1]
+        if tend - tail <= te:
+            raise MeasureError(f"cmstep: record after the edge at {te:g} s is too short")
+        vf = value_at(t, vout, tend)
+        for ti, yi in zip(t, vout):
+            if tend - tail <= ti <= tend and abs(yi - vf) > band / 4:
+                raise MeasureError(f"cmstep: output CM still moving at {tend:g} s")
+        last, lobes, sign, peak = te, 0, 0, 0.0
+        for ti, yi in zip(t, vout):
+            if not te <= ti <= tend:
+                continue
+            dev = yi - vf
+            peak = max(peak, abs(dev))
+            if abs(dev) > band:
+                last = ti
+                sg = 1 if dev > 0 else -1
+                if sg != sign:
+                    lobes += 1
+                    sign = sg
+        out.append((last - te, lobes, peak))
+    return out
+
+
+def cmstep(d):
+    """Common-mode step in unity-gain capacitive feedback (benches/cmstep.sp): settling of
+    V(outp)+V(outn) to 1 mV of its final value after each source edge, the worst of the two
+    directions, the ringing lobes and the peak deviation."""
+    p = os.path.join(d, "cmstep.dat")
+    tab = read_table(p)
+    r = cm_response(column(tab, "time", p), column(tab, "vin", p), column(tab, "vout", p))
+    if len(r) != 2:
+        raise MeasureError(f"cmstep: {len(r)} source edges, one up and one down are expected")
+    return {"t_settle_cm_ns": max(x[0] for x in r) * 1e9,
+            "t_settle_cm_rise_ns": r[0][0] * 1e9, "t_settle_cm_fall_ns": r[1][0] * 1e9,
+            "cm_lobes": max(x[1] for x in r), "cm_peak_mv": max(x[2] for x in r) * 1e3}
+
+
 def headroom(d):
     """Least saturation margin, Vds - Vdsat, over the devices the deck lists."""
     p = os.path.join(d, "headroom.dat")
@@ -245,15 +361,26 @@ def startup(d, tol=5e-3, final_window=0.2e-6, cm_tol=50e-3):
     return {"t_start_us": last * 1e6}
 
 
+POWER_CODES = (("pos", "+31"), ("neg", "-31"), ("zero", "0"))
+
+
 def power(d):
-    """Mean supply power over the record: vdd times the current the supply delivers."""
+    """Mean supply power over the record at each code (benches/power.sp: one copy of the
+    circuit on its own supply for each of +31, -31 and 0): vdd times the current that supply
+    delivers. power_mw is the largest of the three, the code that draws most; each code's mean
+    current is printed apart."""
     p = os.path.join(d, "power.dat")
     tab = read_table(p)
-    t, v, i = column(tab, "time", p), column(tab, "vdd", p), column(tab, "idd", p)
-    pw = mean_over(t, [a * b for a, b in zip(v, i)], t[0], t[-1])
-    if pw <= 0:
-        raise MeasureError(f"power: {pw:g} W, the supply delivers nothing")
-    return {"power_mw": pw * 1e3, "idd_ua": mean_over(t, i, t[0], t[-1]) * 1e6}
+    t, v = column(tab, "time", p), column(tab, "vdd", p)
+    figs, worst = {}, None
+    for key, code in POWER_CODES:
+        i = column(tab, "idd_" + key, p)
+        pw = mean_over(t, [a * b for a, b in zip(v, i)], t[0], t[-1])
+        if pw <= 0:
+            raise MeasureError(f"power: {pw:g} W at code {code}, the supply delivers nothing")
+        figs[f"idd_{key}_ua"] = mean_over(t, i, t[0], t[-1]) * 1e6
+        worst = pw if worst is None else max(worst, pw)
+    return {"power_mw": worst * 1e3, **figs}
 
 
 def trim(d):
@@ -321,7 +448,8 @@ def cal(d, window=200e-9, residue_delay=20e-9, guard=20e-9):
             "code_mag": mag, "code_sign": 1 if bits[5] else -1}
 
 
-BENCHES = {"ac": ac, "loop": loop, "step": step, "headroom": headroom, "startup": startup,
+BENCHES = {"ac": ac, "core_ac": core_ac, "loop": loop, "step": step, "cmstep": cmstep,
+           "headroom": headroom, "startup": startup,
            "power": power, "trim": trim, "cal": cal}
 
 

@@ -6,7 +6,7 @@
 *   cal low:  series gates inp-gp and inn-gn on (R_on <= 300 Ohm, 0.4-0.8 V, every corner).
 *   cal high: series gates off; gp and gn each tied to vcm (so the gates are shorted together
 *             through vcm while the source keeps driving the open pins).
-*   eq high:  d1p-d1n and outp-outn shorted (R_on(outp-outn) <= 1 kOhm at 0.45-0.6 V, every corner).
+*   eq high:  d1p-d1n and outp-outn shorted (R_on(outp-outn) <= 0.6 kOhm at 0.45-0.6 V, every corner).
 *   cal and eq come from kit buffers; their complements are made here.
 *
 * Sizing basis (a sweep of a transmission gate at fixed total width, 1 uA through it, nodes
@@ -16,12 +16,15 @@
 * area. With both gates overdriven by only ~0.1 V, the NMOS (gate at 1.08 V, Vs <= 0.6 V) is
 * worth as much as the PMOS there: at 30 um in all, equal widths read 1405 Ohm worst over
 * 0.4-0.8 V at ss_cold (L = 0.25 um); weighting to the PMOS only lost (L = 0.3 um: p = 2n, 3n,
-* 4n read 1.4x, 2.1x, 3.2x the equal-width figure), so the gates here are balanced.
+* 4n read 1.4x, 2.1x, 3.2x the equal-width figure), so the series and shunt gates are balanced.
+* The equalisers see one node level each (d1 at vdd - Vsg6, the outputs at vcm) and are weighted
+* to the device that conducts there at ss_cold (below).
 * Measured (1 uA through each gate; worst over the range; ss_cold / tt / ff_hot):
-*   series 0.4-0.8 V: 288 / 100 / 44 Ohm; outp-outn 0.45-0.6 V: 872 / 143 / 90 Ohm;
-*   d1p-d1n 0.45-0.8 V: 6.7k / 2.0k / 0.9k Ohm; shunt to vcm: 3.9k / 0.63k / 0.39k Ohm.
+*   series 0.4-0.8 V: 288 / 100 / 44 Ohm; outp-outn 0.45-0.6 V: 584 / 127 / 81 Ohm;
+*   d1p-d1n at the d1 level of each corner (0.525 / 0.71 / 0.93 V): 0.57k / 0.55k / 0.59k Ohm
+*   (worst over 0.45-0.8 V: 4.2k Ohm at ss_cold, 0.65 V); shunt to vcm: 3.9k / 0.63k / 0.39k Ohm.
 * Cost: the series gates put 0.41-0.54 pF (both sides of the switch together) on each input;
-* the open equaliser 30 fF on each output.
+* the open equaliser 43 fF on each output, and 14 fF on each of d1p/d1n (d1 switch, eq low).
 * Multi-finger devices: junction areas as W x 0.2 um (shared strips), perimeters W/2 + 2 um.
 
 .subckt cal_switch vdd vss inp inn d1p d1n outp outn cal eq gp gn vcm
@@ -47,13 +50,24 @@ XMhp_p gp calb vcm vdd sg13_lv_pmos w=6u l=0.25u ng=1 as=2.04p ad=2.04p ps=12.7u
 XMhn_n gn cal vcm vss sg13_lv_nmos w=6u l=0.25u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u
 XMhn_p gn calb vcm vdd sg13_lv_pmos w=6u l=0.25u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u
 
-* ---- output equaliser, on while eq: R_on <= 1 kOhm at 0.45-0.6 V and ss_cold, stronger
-* than the second stage (1/gm6 ~ 0.4 kOhm: the step gm6 Vos2 R_on/2 stays a few mV)
+* ---- output equaliser, on while eq: near the second stage's strength (1/gm6 ~ 0.35 kOhm), so
+* that the step gm6 Vos2 R_on/2 left by the second stages' own mismatch stays about 1 mV (R6).
+* The outputs sit at vcm (0.6 V) while eq is on, where at ss_cold the NMOS is nearly off
+* (Vgs 0.48 V) and the PMOS carries it: PMOS 52u (584 Ohm at ss_cold, 0.6 V; 872 Ohm with
+* 26u), NMOS 26u for the pull from a low rail. 43 fF on each output with eq off (30 fF with
+* 26u + 26u): the output load is the non-dominant pole's, so the PMOS was not made wider
 XMeo_n outp eq outn vss sg13_lv_nmos w=26u l=0.25u ng=4 as=5.2p ad=5.2p ps=15u pd=15u
-XMeo_p outp eqb outn vdd sg13_lv_pmos w=26u l=0.25u ng=4 as=5.2p ad=5.2p ps=15u pd=15u
+XMeo_p outp eqb outn vdd sg13_lv_pmos w=52u l=0.25u ng=8 as=10.4p ad=10.4p ps=28u pd=28u
 
-* ---- first-stage equaliser: d1p/d1n are high-impedance nodes (~0.1 MOhm) carrying Cc;
-* ~10 kOhm worst case brings them together in tens of ns, well inside the 250 ns of eq
-XMed_n d1p eq d1n vss sg13_lv_nmos w=4u l=0.25u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* ---- first-stage equaliser: d1p/d1n are high-impedance nodes (~0.1 MOhm) carrying Cc, and
+* the second stages' gates. While eq is on, the first stage's offset current flows through this
+* switch, and gm6 turns the voltage it leaves into the step left on the outputs as eq opens
+* (R6: <= 3 mV). d1 sits at vdd - Vsg6: 0.525 V at ss_cold, where only the NMOS conducts
+* (Vgs 0.55 V), 0.59-0.93 V at the other corners, where the PMOS takes over. So the NMOS is
+* 16u (R_on 0.57k Ohm at ss_cold against 2.9k with 4u), the PMOS stays 4u. The 12 um added
+* put 7 fF more on each of d1p/d1n, which lowers the non-dominant pole (13.7 fF on each with
+* eq off, was 6.7 fF with 4u + 4u; d1n held). Both equalisers together: eq step at ss_cold
+* 1.1-2.4 mV over 6 seeds (4.6-10.1 mV before; docs/design-notes.md)
+XMed_n d1p eq d1n vss sg13_lv_nmos w=16u l=0.25u ng=2 as=3.2p ad=3.2p ps=10u pd=10u
 XMed_p d1p eqb d1n vdd sg13_lv_pmos w=4u l=0.25u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 .ends cal_switch

@@ -19,12 +19,14 @@ XMRB xr ibn vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.
 XMRT ibn ibn xr vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * ---- input pair: composite devices, L = 1 um, weak inversion (gm/ID about 20 at 20 uA) ----
-* bottom 28u/1u sets gm (weak inversion, composite gm1 about 0.35 mS at 20 uA); top 112u/1u (4x W) holds the
-* bottom's Vds near 60 mV and cuts the composite's gds 8x; Vds 0.29 V left at ss_cold
+* bottom 28u/1u sets gm (weak inversion, composite gm1 about 0.35 mS at 20 uA); top 112u/0.7u (4x W)
+* holds the bottom's Vds near 60 mV and cuts the composite's gds 8x; L 0.7 um (not 1 um) halves
+* the top's gate and drain charge on x1/d1, which lifts the non-dominant pole 10% at ff_cold for
+* 0.8 dB of gain (docs/design-notes.md, V1)
 XM1B x1 inp tl vss sg13_lv_nmos w=28u l=1u ng=2 as=9.52p ad=5.32p ps=57.36u pd=28.76u
-XM1T d1p inp x1 vss sg13_lv_nmos w=112u l=1u ng=8 as=25.48p ad=21.28p ps=143.6u pd=115u
+XM1T d1p inp x1 vss sg13_lv_nmos w=112u l=0.7u ng=8 as=25.48p ad=21.28p ps=143.6u pd=115u
 XM2B x2 inn tl vss sg13_lv_nmos w=28u l=1u ng=2 as=9.52p ad=5.32p ps=57.36u pd=28.76u
-XM2T d1n inn x2 vss sg13_lv_nmos w=112u l=1u ng=8 as=25.48p ad=21.28p ps=143.6u pd=115u
+XM2T d1n inn x2 vss sg13_lv_nmos w=112u l=0.7u ng=8 as=25.48p ad=21.28p ps=143.6u pd=115u
 
 * ---- tail: plain NMOS, 40 uA from the composite diode's gate ----
 * 12.5u/1.5u: about 4x the composite diode (its equivalent L is 1.5 um): 40 uA; vdsat 0.15 V at
@@ -37,25 +39,30 @@ XM5 tl ibn vss vss sg13_lv_nmos w=12.5u l=1.5u ng=2 as=4.25p ad=2.375p ps=26.36u
 XM3 d1p cmfb vdd vdd sg13_lv_pmos w=15u l=1u ng=1 as=5.1p ad=5.1p ps=30.68u pd=30.68u
 XM4 d1n cmfb vdd vdd sg13_lv_pmos w=15u l=1u ng=1 as=5.1p ad=5.1p ps=30.68u pd=30.68u
 
-* ---- second stages: PMOS common source, 180 uA ----
-* 130u/0.6u at 180 uA, gm/ID about 12: gm6 2.2 mS for the non-dominant pole; L 0.6 um trades
-* gds6 (A2, +0.5 dB at ss_hot over L 0.5) against C1 (cgg 0.5 pF)
-XM6P outp d1p vdd vdd sg13_lv_pmos w=130u l=0.6u ng=10 as=28.6p ad=24.7p ps=160.4u pd=133.8u
-XM6N outn d1n vdd vdd sg13_lv_pmos w=130u l=0.6u ng=10 as=28.6p ad=24.7p ps=160.4u pd=133.8u
-* composite sinks, 17 fingers of the reference cell (4u and 8u fingers): 180 uA; VA about 10 V
-* against 4 V for one 2 um device; the composite needs about 0.3 V at the output
-XM7PB x7p ibn vss vss sg13_lv_nmos w=68u l=1u ng=17 as=13.52p ad=13.52p ps=78.76u pd=78.76u
-XM7PT outp ibn x7p vss sg13_lv_nmos w=136u l=1u ng=17 as=27.04p ad=27.04p ps=150.8u pd=150.8u
-XM7NB x7n ibn vss vss sg13_lv_nmos w=68u l=1u ng=17 as=13.52p ad=13.52p ps=78.76u pd=78.76u
-XM7NT outn ibn x7n vss sg13_lv_nmos w=136u l=1u ng=17 as=27.04p ad=27.04p ps=150.8u pd=150.8u
+* ---- second stages: PMOS common source, 233 uA ----
+* 130u/0.25u at 233 uA: gm6 about 3 mS against C1 near 0.35 pF; the non-dominant pole must sit at
+* 3x the UGB at ff_cold, where the UGB is highest; L 0.25 um (not 0.6) cuts cgg 2.4x for 1.5 dB
+* of A2 (62.6 dB left at ss_hot); W barely moves the pole at this L (100u and 160u: +-1%)
+XM6P outp d1p vdd vdd sg13_lv_pmos w=130u l=0.25u ng=10 as=28.6p ad=24.7p ps=160.4u pd=133.8u
+XM6N outn d1n vdd vdd sg13_lv_pmos w=130u l=0.25u ng=10 as=28.6p ad=24.7p ps=160.4u pd=133.8u
+* composite sinks, 22 fingers of the reference cell (4u and 8u fingers): 233 uA; VA about 10 V
+* against 4 V for one 2 um device; the composite needs about 0.3 V at the output; 22 not 17
+* fingers for gm6 (the pole), 613 uA in all at tt (0.74 mW)
+XM7PB x7p ibn vss vss sg13_lv_nmos w=88u l=1u ng=22 as=18.03p ad=16.53p ps=105.0u pd=96.27u
+XM7PT outp ibn x7p vss sg13_lv_nmos w=176u l=1u ng=22 as=36.06p ad=33.05p ps=201.0u pd=184.3u
+XM7NB x7n ibn vss vss sg13_lv_nmos w=88u l=1u ng=22 as=18.03p ad=16.53p ps=105.0u pd=96.27u
+XM7NT outn ibn x7n vss sg13_lv_nmos w=176u l=1u ng=22 as=36.06p ad=33.05p ps=201.0u pd=184.3u
 
 * ---- Miller compensation: Cc with nulling resistor Rz in series ----
-* Cc 0.9 pF (1.5 fF/um2): GBW = gm1/(2 pi Cc), >= 38 MHz at ss_hot; slew 40 uA / Cc = 44 V/us
-* Rz rppd 1u x 3.6u: 1.0 kOhm (0.9 kOhm at bcs) >= 2/gm6: zero in the left half-plane
-XCCP outp zp cap_cmim w=24.5u l=24.5u
-XRZP zp d1p vss rppd w=1u l=3.6u m=1 b=0
-XCCN outn zn cap_cmim w=24.5u l=24.5u
-XRZN zn d1n vss rppd w=1u l=3.6u m=1 b=0
+* Cc 1.0 pF (26u x 26u, 1.5 fF/um2): GBW = gm1/(2 pi Cc), 37.6 MHz at ss_hot with Rz's zero;
+* slew 40 uA / Cc = 40 V/us
+* Rz rppd 1u x 5.4u: 1.5 kOhm (1.35 kOhm at bcs), about 4/gm6: the zero sits in the left
+* half-plane near the second-stage pole and lends phase up to 3x the UGB; 1.0 kOhm left the
+* non-dominant pole 15% lower, 2.0 kOhm brings Rz x C1 down onto it
+XCCP outp zp cap_cmim w=26u l=26u
+XRZP zp d1p vss rppd w=1u l=5.4u m=1 b=0
+XCCN outn zn cap_cmim w=26u l=26u
+XRZN zn d1n vss rppd w=1u l=5.4u m=1 b=0
 
 * ---- output CM sense: rhigh to cms, bypassed by cap_cmim ----
 * rhigh 0.5u x 580u: 1.7 MOhm nominal, 1.0 MOhm at bcs and 125 C (A2 loading under 3%)
@@ -77,11 +84,4 @@ XM12 dcm dcm vdd vdd sg13_lv_pmos w=15u l=1u ng=1 as=5.1p ad=5.1p ps=30.68u pd=3
 * CM amplifier tail: the same 40 uA device as XM5
 XM10 tc ibn vss vss sg13_lv_nmos w=12.5u l=1.5u ng=2 as=4.25p ad=2.375p ps=26.36u pd=13.26u
 
-* ---- estimated wire loads (kit cparasitic), until the core is drawn ----
-Xcw_outp outp vss cparasitic c=10f
-Xcw_outn outn vss cparasitic c=10f
-Xcw_d1p d1p vss cparasitic c=4f
-Xcw_d1n d1n vss cparasitic c=4f
-Xcw_cms cms vss cparasitic c=3f
-Xcw_cmfb cmfb vss cparasitic c=3f
 .ends ota_core

@@ -35,11 +35,16 @@ XMu nu vb vss vss sg13_lv_nmos w=1.6u l=48u ng=1 as=0.54p ad=0.54p ps=3.88u pd=3
 XMc x vb nu vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 .ends trim_dac_unit
 
-* ---- half unit: same L, half W; reads 0.46-0.52 of a unit over the corners (its error only
-* moves the decision threshold, by < 0.02 mV)
+* ---- half unit: the unit cell with each device doubled in length by a second copy of it in
+* series (mu, mu, mc, mc on one gate, cascodes at the drain end as in the unit): only the unit's
+* own W and L, so it tracks the unit, 0.492-0.499 of it over the corners. Half W read 0.449-0.514
+* (narrow-width effect at 0.8 um); one 1.6u/96u source device 0.53-0.59 (this kit's Vth still
+* falls about 10 mV per doubling of L at 24-96 um).
 .subckt trim_dac_half vb vss x
-XMu nu vb vss vss sg13_lv_nmos w=0.8u l=48u ng=1 as=0.27p ad=0.27p ps=2.28u pd=2.28u
-XMc x vb nu vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMu1 n1 vb vss vss sg13_lv_nmos w=1.6u l=48u ng=1 as=0.54p ad=0.54p ps=3.88u pd=3.88u
+XMu2 nu vb n1 vss sg13_lv_nmos w=1.6u l=48u ng=1 as=0.54p ad=0.54p ps=3.88u pd=3.88u
+XMc1 nc vb nu vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMc2 x vb nc vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 .ends trim_dac_half
 
 * ---- routing of one weight: en routes x to y, s/sb pick the side, enb dumps x to vdd

@@ -35,7 +35,9 @@ def logspace(a, b, per_dec=50):
 
 @pytest.mark.parametrize("fname,bench", [("garbled_step.dat", "step"),
                                          ("headerless_step.dat", "step"),
-                                         ("short_row_ac.dat", "ac")])
+                                         ("short_row_ac.dat", "ac"),
+                                         ("nan_power.dat", "power"),
+                                         ("short_row_cmstep.dat", "cmstep")])
 def test_garbled_files_fail(tmp_path, fname, bench):
     shutil.copy(os.path.join(CASES, fname), tmp_path / f"{bench}.dat")
     with pytest.raises(m.MeasureError):
@@ -61,12 +63,33 @@ def test_cli_exit_codes(tmp_path):
 
 # ---------------------------------------------------------------- ac
 
+def cont_phase(h):
+    """Continuous phase in degrees, as ngspice's cph gives it."""
+    ph, prev = [], 0.0
+    for x in h:
+        p = math.degrees(cmath.phase(x))
+        p -= 360.0 * round((p - prev) / 360.0)
+        ph.append(p)
+        prev = p
+    return ph
+
+
+def ac_cols(f, h, core=None, inp=None):
+    """ac.dat columns: source-to-output h, the core's own transfer (default: h) and the input
+    network's transfer (default: one pole at 180 MHz)."""
+    core = core or h
+    inp = inp or [1 / complex(1, x / 180e6) for x in f]
+    return {"frequency": f, "hmag": [abs(x) for x in h], "hph": cont_phase(h),
+            "cmag": [abs(x) for x in core], "cph": cont_phase(core),
+            "imag": [abs(x) for x in inp], "iph": cont_phase(inp)}
+
+
 def test_ac_single_pole(tmp_path):
     # H = 1000 / (1 + j f / 50 kHz): 60 dB, unity crossing at sqrt(1000^2 - 1) x 50 kHz
     f = logspace(0, 9, 40)
     h = [1000 / complex(1, x / 5e4) for x in f]
-    write(tmp_path, "ac.dat", {"frequency": f, "hmag": [abs(x) for x in h],
-                               "hph": [math.degrees(cmath.phase(x)) for x in h]})
+    core = [two_pole(x, 1000.0, 5e4, 200e6) for x in f]
+    write(tmp_path, "ac.dat", ac_cols(f, h, core))
     r = m.ac(str(tmp_path))
     assert r["gain_db"] == pytest.approx(60.0, abs=0.01)
     assert r["ugbw_mhz"] == pytest.approx(49.99975, rel=2e-3)
@@ -78,19 +101,54 @@ def test_ac_open_loop_margin(tmp_path, fnd):
     # a second pole at fnd: margin = 180 - atan(fu/50k) - atan(fu/fnd) at the crossing fu
     f = logspace(0, 9, 80)
     h = [1000 / (complex(1, x / 5e4) * complex(1, x / fnd)) for x in f]
-    ph, prev = [], 0.0
-    for x in h:  # continuous phase, as ngspice's cph gives it
-        p = math.degrees(cmath.phase(x))
-        p -= 360.0 * round((p - prev) / 360.0)
-        ph.append(p)
-        prev = p
-    write(tmp_path, "ac.dat", {"frequency": f, "hmag": [abs(x) for x in h], "hph": ph})
+    write(tmp_path, "ac.dat", ac_cols(f, h))
     r = m.ac(str(tmp_path))
     fu = r["ugbw_mhz"] * 1e6
     assert abs(h[0]) * 1 == pytest.approx(1000, rel=1e-6)
     want = 180 - math.degrees(math.atan(fu / 5e4) + math.atan(fu / fnd))
     assert r["pm_open_deg"] == pytest.approx(want, abs=0.5)
     assert (r["pm_open_deg"] > 60) == (fnd > 100e6)
+
+
+@pytest.mark.parametrize("ratio", [3.0, 6.0])
+@pytest.mark.parametrize("fin", [180e6, 90e6])
+def test_ac_nondominant_pole_from_the_core(tmp_path, ratio, fin):
+    # core: 1000 / ((1 + jf/50k)(1 + jf/fnd)) with fnd = ratio x 50 MHz; the source-to-output
+    # transfer adds the input pole fin, which must not move the core's figures. The -135 deg
+    # point lies where atan(f/50k) + atan(f/fnd) = 135 deg: f = fnd (1 + 1.4e-3) nearly.
+    f = logspace(0, 10, 100)
+    fnd = ratio * 50e6
+    core = [two_pole(x, 1000.0, 5e4, fnd) for x in f]
+    inp = [1 / complex(1, x / fin) for x in f]
+    write(tmp_path, "ac.dat", ac_cols(f, [a * b for a, b in zip(core, inp)], core, inp))
+    r = m.ac(str(tmp_path))
+    lo, hi = 1e6, 1e10  # the core's unity crossing, by bisection
+    for _ in range(200):
+        mid = math.sqrt(lo * hi)
+        lo, hi = (mid, hi) if abs(two_pole(mid, 1000.0, 5e4, fnd)) > 1 else (lo, mid)
+    assert r["ugbw_core_mhz"] == pytest.approx(lo / 1e6, rel=3e-3)
+    assert r["p2_mhz"] == pytest.approx(fnd / 1e6, rel=5e-3)
+    assert r["p2_ratio"] == pytest.approx(fnd / lo, rel=6e-3)
+    assert r["f_in_mhz"] == pytest.approx(fin / 1e6, rel=5e-3)
+    assert r["ugbw_mhz"] < r["ugbw_core_mhz"]
+
+
+def test_ac_core_phase_never_at_135_fails(tmp_path):
+    # a one-pole core never lags 135 deg: no non-dominant pole to read, which must fail
+    f = logspace(0, 9, 40)
+    h = [1000 / complex(1, x / 5e4) for x in f]
+    write(tmp_path, "ac.dat", ac_cols(f, h, h))
+    with pytest.raises(m.MeasureError):
+        m.ac(str(tmp_path))
+
+
+def test_ac_inverted_core_fails(tmp_path):
+    # a core transfer of the wrong sign starts at 180 deg: refused, never read as a pole
+    f = logspace(0, 9, 40)
+    h = [two_pole(x, 1000.0, 5e4, 150e6) for x in f]
+    write(tmp_path, "ac.dat", ac_cols(f, h, [-x for x in h]))
+    with pytest.raises(m.MeasureError):
+        m.ac(str(tmp_path))
 
 
 # ---------------------------------------------------------------- loop (Tian's probe)
@@ -171,18 +229,25 @@ def test_loop_inner_positive_path_margin(tmp_path):
 
 def test_loop_reports_both_margins(tmp_path):
     # DM loop with a far second pole, CM loop with a near one: each file gives its own margin
+    # the DM file also holds the core's own transfer (hcr, hci), here with its pole at 300 MHz
     for name, p2 in (("loop_dm.dat", 300e6), ("loop_cm.dat", 40e6)):
         cols = {k: [] for k in ("frequency", "vx1r", "vx1i", "ix1r", "ix1i",
-                                "vx2r", "vx2i", "ix2r", "ix2i")}
+                                "vx2r", "vx2i", "ix2r", "ix2i", "hcr", "hci")}
         for x in logspace(0, 10, 100):
             vals = probe_runs(two_pole(x, 1000.0, 50e3, p2), 2e3, 50e3)
             cols["frequency"].append(x)
             for n, v in zip(("vx1", "ix1", "vx2", "ix2"), vals):
                 cols[n + "r"].append(v.real)
                 cols[n + "i"].append(v.imag)
+            h = two_pole(x, 2000.0, 50e3, 300e6)
+            cols["hcr"].append(h.real)
+            cols["hci"].append(h.imag)
         write(tmp_path, name, cols)
     r = m.loop(str(tmp_path))
     assert r["pm_diff_deg"] > 75 and r["pm_cm_deg"] < 60
+    assert r["p2_loop_mhz"] == pytest.approx(300.0, rel=5e-3)
+    assert r["p2_loop_ratio"] == pytest.approx(r["p2_loop_mhz"] / r["fc_diff_mhz"], rel=1e-9)
+    assert 5 < r["p2_loop_ratio"] < 12  # crossing near 48 MHz (1000 x 50k x 50/52)
 
 
 # ---------------------------------------------------------------- step
@@ -221,6 +286,77 @@ def test_step_unsettled_record_fails(tmp_path):
         m.step(str(tmp_path))
 
 
+# ---------------------------------------------------------------- cmstep
+
+def cmstep_record(dev_rise, dev_fall, vf_rise=1.211, vf_fall=1.207):
+    """The source sum steps 1.2 -> 1.4 V at 100 ns and back at 600 ns (1 ns edges, mid-level
+    at 100.5 and 600.5 ns); V(outp)+V(outn) is its final value plus dev(t - mid-level time)."""
+    t = [i * 0.1e-9 for i in range(11001)]
+    vin, vout = [], []
+    for x in t:
+        if x < 100e-9:
+            vi, vo = 1.2, vf_fall
+        elif x < 600e-9:
+            vi = min(1.4, 1.2 + 0.2 * (x - 100e-9) / 1e-9)
+            vo = vf_rise + (dev_rise(x - 100.5e-9) if x >= 100.5e-9 else vf_fall - vf_rise)
+        else:
+            vi = max(1.2, 1.4 - 0.2 * (x - 600e-9) / 1e-9)
+            vo = vf_fall + (dev_fall(x - 600.5e-9) if x >= 600.5e-9 else vf_rise - vf_fall)
+        vin.append(vi)
+        vout.append(vo)
+    return {"time": t, "vin": vin, "vout": vout}
+
+
+def decay(a, tau):
+    return lambda s: a * math.exp(-s / tau)
+
+
+@pytest.mark.parametrize("tr,tf", [(20e-9, 40e-9), (40e-9, 20e-9)])
+def test_cmstep_settling_worst_of_both_edges(tmp_path, tr, tf):
+    # a 10 mV deviation decaying with tau: inside 1 mV after tau ln(10) (46.05 / 92.10 ns)
+    write(tmp_path, "cmstep.dat", cmstep_record(decay(10e-3, tr), decay(-10e-3, tf)))
+    r = m.cmstep(str(tmp_path))
+    assert r["t_settle_cm_ns"] == pytest.approx(40 * math.log(10), abs=0.2)
+    assert r["t_settle_cm_rise_ns"] == pytest.approx(tr * 1e9 * math.log(10), abs=0.2)
+    assert r["t_settle_cm_fall_ns"] == pytest.approx(tf * 1e9 * math.log(10), abs=0.2)
+    assert r["cm_lobes"] == 1
+    assert r["cm_peak_mv"] == pytest.approx(10.0, abs=0.05)
+
+
+def test_cmstep_counts_ringing_lobes(tmp_path):
+    # 10 mV e^(-t/100 ns) cos(2 pi 10 MHz t): extrema every 50 ns of 10, 6.07, 3.68, 2.23,
+    # 1.35, 0.82 mV with alternating signs: five lobes outside 1 mV, the last one ending
+    # between the fifth extremum (200 ns) and the next zero (225 ns)
+    ring = lambda s: 10e-3 * math.exp(-s / 100e-9) * math.cos(2 * math.pi * 10e6 * s)
+    write(tmp_path, "cmstep.dat", cmstep_record(ring, decay(-10e-3, 20e-9)))
+    r = m.cmstep(str(tmp_path))
+    assert r["cm_lobes"] == 5
+    assert 200 < r["t_settle_cm_rise_ns"] < 225
+    assert r["t_settle_cm_ns"] == r["t_settle_cm_rise_ns"]
+
+
+def test_cmstep_overshoot_is_a_second_lobe(tmp_path):
+    # -8 mV decaying fast, +3 mV decaying slower: a dip, then a hump of the other sign
+    both = lambda s: -8e-3 * math.exp(-s / 5e-9) + 3e-3 * (1 - math.exp(-s / 5e-9)) * math.exp(-s / 60e-9)
+    write(tmp_path, "cmstep.dat", cmstep_record(both, decay(2e-3, 10e-9)))
+    r = m.cmstep(str(tmp_path))
+    assert r["cm_lobes"] == 2
+
+
+def test_cmstep_still_moving_fails(tmp_path):
+    write(tmp_path, "cmstep.dat", cmstep_record(decay(10e-3, 300e-9), decay(-10e-3, 20e-9)))
+    with pytest.raises(m.MeasureError):
+        m.cmstep(str(tmp_path))
+
+
+def test_cmstep_one_edge_fails(tmp_path):
+    cols = cmstep_record(decay(10e-3, 20e-9), decay(-10e-3, 20e-9))
+    n = sum(1 for x in cols["time"] if x < 590e-9)
+    write(tmp_path, "cmstep.dat", {k: v[:n] for k, v in cols.items()})
+    with pytest.raises(m.MeasureError):
+        m.cmstep(str(tmp_path))
+
+
 # ---------------------------------------------------------------- headroom
 
 @pytest.mark.parametrize("order", [0, 1])
@@ -233,6 +369,26 @@ def test_headroom_least_margin(tmp_path, order):
         cols["vds_" + n], cols["vdsat_" + n] = [vds], [vdsat]
     write(tmp_path, "headroom.dat", cols)
     assert m.headroom(str(tmp_path))["sat_margin_mv"] == pytest.approx(50.0, abs=1e-6)
+
+
+def test_headroom_replicas_follow_the_core():
+    # benches/headroom.sp reads each vdss from a replica of the core's device (it probes nets only);
+    # a replica of another size or kind would read another vdss
+    root = os.path.join(HERE, "..")
+
+    def devices(path, names):
+        out = {}
+        with open(os.path.join(root, path)) as f:
+            for ln in f:
+                w = ln.split()
+                if w and w[0].upper() in names:
+                    out[w[0].upper()] = (w[5], sorted(x for x in w[6:] if "=" in x))
+        return out
+    core = devices("spice/ota_core.sp", {"XM1T", "XM2T", "XM5"})
+    rep = devices("benches/headroom.sp", {"XR1T", "XR2T", "XR5"})
+    assert len(core) == 3 and len(rep) == 3
+    for c, r in (("XM1T", "XR1T"), ("XM2T", "XR2T"), ("XM5", "XR5")):
+        assert rep[r] == core[c], f"{r} in benches/headroom.sp is not a copy of {c}"
 
 
 def test_headroom_negative_margin(tmp_path):
@@ -265,19 +421,39 @@ def test_startup_stuck_output_fails(tmp_path):
 
 # ---------------------------------------------------------------- power
 
-def test_power_mean(tmp_path):
-    # 400 uA for the first half, 600 uA for the second: 500 uA x 1.2 V = 0.6 mW
-    t = [i * 1e-9 for i in range(1001)]
-    i = [400e-6 if x < 0.5e-6 else 600e-6 for x in t]
-    write(tmp_path, "power.dat", {"time": t, "vdd": [1.2] * len(t), "idd": i})
+def power_record(means):
+    """One record of benches/power.sp: each code's current is mean - 100 uA over the first
+    half of 1-2 us and mean + 100 uA over the second, so its time average is the mean."""
+    t = [1e-6 + i * 1e-9 for i in range(1001)]
+    cols = {"time": t, "vdd": [1.2] * len(t)}
+    for key, mu in means.items():
+        cols["idd_" + key] = [mu - 100e-6 if x < 1.5e-6 else mu + 100e-6 for x in t]
+    return cols
+
+
+@pytest.mark.parametrize("means", [
+    {"pos": 520e-6, "neg": 500e-6, "zero": 480e-6},
+    {"pos": 480e-6, "neg": 520e-6, "zero": 500e-6},
+    {"pos": 500e-6, "neg": 480e-6, "zero": 520e-6}])
+def test_power_worst_code(tmp_path, means):
+    # the code that draws most sets the figure: 520 uA x 1.2 V = 0.624 mW, whichever it is
+    write(tmp_path, "power.dat", power_record(means))
     r = m.power(str(tmp_path))
-    assert r["power_mw"] == pytest.approx(0.6, rel=2e-3)
-    assert r["idd_ua"] == pytest.approx(500, rel=2e-3)
+    assert r["power_mw"] == pytest.approx(0.624, rel=2e-3)
+    for key, mu in means.items():
+        assert r[f"idd_{key}_ua"] == pytest.approx(mu * 1e6, rel=2e-3)
 
 
 def test_power_wrong_sign_fails(tmp_path):
-    t = [0, 1e-6]
-    write(tmp_path, "power.dat", {"time": t, "vdd": [1.2, 1.2], "idd": [-1e-4, -1e-4]})
+    write(tmp_path, "power.dat", power_record({"pos": 500e-6, "neg": -500e-6, "zero": 500e-6}))
+    with pytest.raises(m.MeasureError):
+        m.power(str(tmp_path))
+
+
+def test_power_missing_code_fails(tmp_path):
+    # the old single-current record (one code, outputs railed) is not a power record any more
+    t = [1e-6, 2e-6]
+    write(tmp_path, "power.dat", {"time": t, "vdd": [1.2, 1.2], "idd": [5e-4, 5e-4]})
     with pytest.raises(m.MeasureError):
         m.power(str(tmp_path))
 

@@ -1,0 +1,42 @@
+"""Draw docs/layout_ota_core.png from the built GDS (make layout-png).
+
+The picture in docs/ is generated: run `make layout-png` after `make layout` to renew it.
+KLayout's own view with the kit's layer colours (sg13g2.lyp), all hierarchy levels shown.
+Usage: $PYTHON_EXE layout/plot_layout.py build/layout/ota_core.gds docs/layout_ota_core.png
+"""
+import os
+import sys
+
+import klayout.lay as lay
+
+WIDTH_PX, HEIGHT_PX = 900, 1000
+# layers left out so that the devices and wires stay readable: the fill-like implant and
+# marker layers that cover whole cells
+HIDE = {"pSD", "nSD", "EXTBlock", "SalBlock", "Recog", "TEXT", "PolyRes", "RES"}
+
+
+def main(gds, png):
+    lyp = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "true")
+    view.load_layout(gds, True)
+    if os.path.exists(lyp):
+        view.load_layer_props(lyp)
+    it = view.begin_layers()
+    while not it.at_end():
+        props = it.current()
+        name = props.name.split(".")[0].split(" ")[0] if props.name else ""
+        if name in HIDE:
+            props.visible = False
+            view.set_layer_properties(it, props)
+        it.next()
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(png, WIDTH_PX, HEIGHT_PX)
+    print(f"plot_layout: wrote {png}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1], sys.argv[2])

@@ -207,3 +207,460 @@ misdecided ss_hot seed 4 by 0.09 mV (0.434 mV after).
   current, see trim_dac/cal_switch above): listed in signoff/pending.
 - `eq` as a vector name in an ngspice control section reads as the comparison operator; the
   bench names the equaliser's gate `eqg`.
+
+## Stage 2, V1: the non-dominant pole at three times the UGB
+
+**Figure.** `ac` now saves the core's gates and prints, from the core's own transfer
+(V(outp)-V(outn))/(V(gp)-V(gn)), its unity-gain frequency `ugbw_core_mhz`, the non-dominant pole
+`p2_mhz` (the frequency where that transfer lags 135 deg: the dominant pole gives 90 deg there,
+so the rest lags 45 deg, as one real pole does at its own frequency) and `p2_ratio`
+(p2 over the core's UGB, row `nondominant_pole`, at least 3, a row of the project's own), and
+the input network's pole `f_in_mhz` apart (the 1 kOhm source against the series gates and the
+core's gate: 163-184 MHz, a pole that a ratio read from the source would have carried). `loop`
+prints `p2_loop_ratio`, the same pole of an open-loop copy loaded as the feedback loads it, over
+the DM crossover of the specified unity-gain capacitive feedback. The -135 deg reading is the
+strict one: with Rz's left-half-plane zero the open-loop margin at the UGB (`pm_open_deg`) is
+higher than a single pole at p2 would leave.
+
+**Before (stage-1 sizes, schematic, with the estimated wire loads).** p2_ratio 1.43 (tt),
+1.60 (ss_cold), 1.69 (ss_hot), 1.18 (ff_cold), 1.29 (ff_hot): the pole at 85-111 MHz. Cause:
+C1 at d1 (M6's gate, 0.52 pF cgg at 130u/0.6u, the pair's 112u/1u top device's drain, the
+loads, the DAC and the d1 switch) enters p2 = gm6 / (CL + C1 (1 + CL/Cc)) multiplied by 2.5,
+and the composite pair's top device adds its own middle-node pole.
+
+**Three recorded attempts** (scratch runs: ngspice on copies of the `ac` deck that
+`signoff sim signoff/pegged_ota.toml ac --corner C` writes, with the core's cells edited, read
+by the same -135 deg rule; schematic; the scripts are not part of the project):
+1. Rz alone, M6 130u/0.6u: Rz 1.0 -> 1.5 -> 2.0 kOhm gave p2_ratio 1.43 -> 1.66 at tt (2.0 kOhm);
+   0 Ohm gave 0.97. Rz x C1 becomes the next pole: not enough alone.
+2. M6's L 0.6 -> 0.4 -> 0.3 um (C1 down 2x; W 80-160 um moved the pole by 1% at L 0.3 um), the
+   sinks 17 -> 21 fingers (222 uA a stage), Rz 1.5 kOhm: 2.82 at tt, 2.19 at ff_cold, where the
+   UGB is highest (gm1 goes as 1/T on a flat bias: 85 MHz at ff_cold against 41 at ss_hot). Cc
+   0.9 -> 1.0 pF gave 2.56 at ff_cold but 36.9 MHz at ss_hot. Halving the 1 pF load only reached
+   2.73 at ff_cold: the rest of the lag is inside the core. Without the composite pair's top
+   device (diagnosis only: 10 dB of gain lost) 2.37.
+3. Met: the pair's top device 112u/0.7u (gate and drain charge on x1 and d1 down; 112u/0.5u
+   gave 3.4 at tt but 62.1 dB at ss_hot, 56u/0.5u lost 6 dB), M6 130u/0.25u, sinks 22
+   fingers (233 uA a stage), Cc 1.0 pF (26u x 26u), Rz 1.5 kOhm (rppd 1u x 5.4u).
+
+**After (CI-style runs, `signoff sim signoff/pegged_ota.toml BENCH --corner C`, schematic, the
+estimated wire loads of the core removed, since it is now drawn).**
+
+| corner | gain dB | UGB MHz | core UGB MHz | p2 MHz | p2_ratio | f_in MHz | PM diff | PM CM | p2 / DM crossover | settle ns | trim mV |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 67.80 | 57.55 | 61.58 | 254.7 | 4.14 | 179.9 | 90.8 | 71.6 | 12.5 | 60.7 | 15.78 |
+| ss_cold | 66.48 | 68.44 | 77.54 | 287.5 | 3.71 | 163.0 | 93.5 | 76.8 | 12.4 | 56.2 | 12.47 |
+| ss_hot | 62.59 | 37.59 | 38.65 | 205.7 | 5.32 | 183.9 | 90.0 | 70.7 | 14.9 | 88.7 | 21.35 |
+| ff_cold | 71.64 | 80.64 | 93.12 | 295.1 | 3.17 | 171.5 | 91.0 | 70.3 | 10.3 | 44.0 | 12.42 |
+| ff_hot | 66.77 | 47.11 | 49.17 | 200.3 | 4.07 | 180.6 | 87.9 | 62.4 | 11.2 | 67.7 | 20.97 |
+
+Costs: gain at ss_hot 64.96 -> 62.59 dB (the M6 L and the pair top's L), settling at ss_hot
+68.3 -> 88.7 ns (Cc up 11%, slew 40 V/us), supply current at tt 613 uA (0.74 mW, operating point
+of the `ac` deck). The trim range at ff_cold is 12.42 mV (12.47 before).
+
+## Crossings (outside CI)
+
+Each block's shortest bench, once, at the crossings of the specification's ranges that the five
+locked corners leave out, run by `make crossings` (sweeps/crossings.py on sweeps/crossings.toml).
+The configuration lives outside signoff/, so CI never runs it, and includes no limits file:
+`signoff validate` and `signoff sim` accept a kind-models configuration with its own corners and
+no include. The script holds each figure to the locked row of the same name (typed in, with the
+row's name). Benches: ota_core `ac`, `loop`, `step`, `headroom` (its row is stated at ss_cold
+only: printed, not judged); bias_mirror `startup`; trim_dac `trim`; cal_switch and sa_latch
+`cal`, the only bench that runs them (whole circuit, trim_sar co-simulated). Power is stated at
+tt only and is no crossing. `cal` runs two fixed mismatch seeds, not one: a sampled row needs
+`samples` of 2 or more and `signoff sim --samples` takes 0 or 2 or more; the config's one
+sampled row (`cal_one_seed`) has no limit and only sets the draw.
+
+Crossings and why: slow and cold at 1.32 V (ss, -40 C, wcs), and fast and hot at 1.08 V (ff,
+125 C, bcs), as the specification names them. Passives against transistors, each at the supply
+and temperature where it binds: ss MOS with bcs R, C and HBT at 1.08 V and 125 C, where the
+lowest Rz (rppd bcs) meets the lowest gm6, the lowest Cc lifts the UGB toward the second pole,
+and the lowest rhigh (bcs, hot) loads the output most (gain, both phase margins); ff MOS with
+wcs R, C and HBT at 1.32 V and -40 C, where the highest gm1 and UGB meet the largest Cc, Rz and
+rhigh x bypass time constant (start-up tail, CM loop, settling) and the trim range is least
+(fast and cold). Every run is on a snapshot of the tree copied at the start
+(build/sweeps/crossings/tree), so all 28 runs see the same sources while the tree is edited.
+
+<!-- begin: generated by sweeps/crossings.py (make crossings); do not edit by hand -->
+Run: `make crossings` (sweeps/crossings.py, each bench by `signoff sim sweeps/crossings.toml BENCH --corner C -j 1`), 2026-12-25 12:22 (machine time), on a snapshot of tree 8f31f53 with uncommitted changes (.ci/run, Makefile, benches/ac.sp, benches/cmstep.sp, benches/core_ac.sp, benches/headroom.sp, benches/loop.sp, benches/measure.py, benches/power.sp, docs/design-notes.md, docs/layout_ota_core.png, layout/, signoff/ota_core.limits.toml, signoff/ota_core.toml, signoff/pegged_ota.toml, spice/cal_switch.sp, spice/ota_core.sp, sweeps/, tests/cases/nan_power.dat, tests/cases/offset_skew_neg.patch, tests/cases/offset_skew_pos.patch, tests/cases/short_row_cmstep.dat, tests/faults/pair_drain_wrong_side.patch, tests/test_measure.py). Schematic figures (every block as its schematic in spice/, with estimated wire loads). Limits are the locked rows'; `cal` is the whole circuit with trim_sar co-simulated, two fixed mismatch seeds (signoff's smallest sampled run: a row needs 2 samples or more, and `--samples 1` is refused). Crossings:
+
+- `x_ss_cold_hv`: ss, 1.32 V, -40 C, R/C wcs
+- `x_ff_hot_lv`: ff, 1.08 V, 125 C, R/C bcs
+- `x_ss_bcs_hot_lv`: ss MOS, R/C/HBT bcs, 1.08 V, 125 C
+- `x_ff_wcs_cold_hv`: ff MOS, R/C/HBT wcs, 1.32 V, -40 C
+
+| block | bench | crossing | row | figure | limit | met |
+|---|---|---|---|---|---|---|
+| ota_core | ac | x_ss_cold_hv | dc_gain | 71.5 dB | >= 60 dB | yes |
+| ota_core | ac | x_ss_cold_hv | ugbw | 73.49 MHz | >= 35 MHz | yes |
+| ota_core | ac | x_ff_hot_lv | dc_gain | 62.72 dB | >= 60 dB | yes |
+| ota_core | ac | x_ff_hot_lv | ugbw | 45.31 MHz | >= 35 MHz | yes |
+| ota_core | ac | x_ss_bcs_hot_lv | dc_gain | 62.56 dB | >= 60 dB | yes |
+| ota_core | ac | x_ss_bcs_hot_lv | ugbw | 43.74 MHz | >= 35 MHz | yes |
+| ota_core | ac | x_ff_wcs_cold_hv | dc_gain | 71.66 dB | >= 60 dB | yes |
+| ota_core | ac | x_ff_wcs_cold_hv | ugbw | 74.96 MHz | >= 35 MHz | yes |
+| ota_core | loop | x_ss_cold_hv | pm_diff | 95.12 deg | >= 60 deg | yes |
+| ota_core | loop | x_ss_cold_hv | pm_cm | 77.24 deg | >= 50 deg | yes |
+| ota_core | loop | x_ff_hot_lv | pm_diff | 87.33 deg | >= 60 deg | yes |
+| ota_core | loop | x_ff_hot_lv | pm_cm | 61.83 deg | >= 50 deg | yes |
+| ota_core | loop | x_ss_bcs_hot_lv | pm_diff | 87.01 deg | >= 60 deg | yes |
+| ota_core | loop | x_ss_bcs_hot_lv | pm_cm | 61.26 deg | >= 50 deg | yes |
+| ota_core | loop | x_ff_wcs_cold_hv | pm_diff | 95.16 deg | >= 60 deg | yes |
+| ota_core | loop | x_ff_wcs_cold_hv | pm_cm | 77.42 deg | >= 50 deg | yes |
+| ota_core | step | x_ss_cold_hv | settling | 55.54 ns | <= 120 ns | yes |
+| ota_core | step | x_ff_hot_lv | settling | 70.02 ns | <= 120 ns | yes |
+| ota_core | step | x_ss_bcs_hot_lv | settling | 70.49 ns | <= 120 ns | yes |
+| ota_core | step | x_ff_wcs_cold_hv | settling | 55.75 ns | <= 120 ns | yes |
+| ota_core | headroom | x_ss_cold_hv | headroom | 72.82 mV | >= 0 mV (stated at ss_cold) | yes (stated, not judged) |
+| ota_core | headroom | x_ff_hot_lv | headroom | 88.83 mV | >= 0 mV (stated at ss_cold) | yes (stated, not judged) |
+| ota_core | headroom | x_ss_bcs_hot_lv | headroom | 71.62 mV | >= 0 mV (stated at ss_cold) | yes (stated, not judged) |
+| ota_core | headroom | x_ff_wcs_cold_hv | headroom | 154.3 mV | >= 0 mV (stated at ss_cold) | yes (stated, not judged) |
+| bias_mirror | startup | x_ss_cold_hv | startup | 1.206 us | <= 2 us | yes |
+| bias_mirror | startup | x_ff_hot_lv | startup | 1.078 us | <= 2 us | yes |
+| bias_mirror | startup | x_ss_bcs_hot_lv | startup | 1.076 us | <= 2 us | yes |
+| bias_mirror | startup | x_ff_wcs_cold_hv | startup | 1.212 us | <= 2 us | yes |
+| trim_dac | trim | x_ss_cold_hv | trim_range | 12.68 mV | >= 12 mV | yes |
+| trim_dac | trim | x_ss_cold_hv | (LSB) | 0.4089 mV | — | reported |
+| trim_dac | trim | x_ff_hot_lv | trim_range | 20.96 mV | >= 12 mV | yes |
+| trim_dac | trim | x_ff_hot_lv | (LSB) | 0.6761 mV | — | reported |
+| trim_dac | trim | x_ss_bcs_hot_lv | trim_range | 21.35 mV | >= 12 mV | yes |
+| trim_dac | trim | x_ss_bcs_hot_lv | (LSB) | 0.6887 mV | — | reported |
+| trim_dac | trim | x_ff_wcs_cold_hv | trim_range | 12.42 mV | >= 12 mV | yes |
+| trim_dac | trim | x_ff_wcs_cold_hv | (LSB) | 0.4007 mV | — | reported |
+| cal_switch, sa_latch | cal | x_ss_cold_hv, seed 1 | offset_cal | 0.1594 mV (sign -1), code -2 | <= 0.6 mV | yes |
+| cal_switch, sa_latch | cal | x_ss_cold_hv, seed 2 | offset_cal | 0.1386 mV (sign -1), code -1 | <= 0.6 mV | yes |
+| cal_switch, sa_latch | cal | x_ss_cold_hv, seed 1 | done_time | 8.602 us | <= 12 us | yes |
+| cal_switch, sa_latch | cal | x_ss_cold_hv, seed 2 | done_time | 8.602 us | <= 12 us | yes |
+| cal_switch, sa_latch | cal | x_ss_cold_hv, seed 1 | offset_cal_stretch | 0.1594 mV (sign -1) | <= 0.3 mV (stretch) | yes (stretch, not judged) |
+| cal_switch, sa_latch | cal | x_ss_cold_hv, seed 2 | offset_cal_stretch | 0.1386 mV (sign -1) | <= 0.3 mV (stretch) | yes (stretch, not judged) |
+| cal_switch, sa_latch | cal | x_ss_cold_hv, seed 1 | offset_before | 0.6586 mV (sign +1) | — | reported |
+| cal_switch, sa_latch | cal | x_ss_cold_hv, seed 2 | offset_before | 0.2662 mV (sign +1) | — | reported |
+| cal_switch, sa_latch | cal | x_ss_cold_hv, seed 1 | (R6 eq step) | 0.4353 mV | <= 3 mV (plan, no locked row) | yes (plan, not judged) |
+| cal_switch, sa_latch | cal | x_ss_cold_hv, seed 2 | (R6 eq step) | 0.4028 mV | <= 3 mV (plan, no locked row) | yes (plan, not judged) |
+| cal_switch, sa_latch | cal | x_ff_hot_lv, seed 1 | offset_cal | 0.03028 mV (sign -1), code -1 | <= 0.6 mV | yes |
+| cal_switch, sa_latch | cal | x_ff_hot_lv, seed 2 | offset_cal | 0.08785 mV (sign +1), code +0 (sign bit -1) | <= 0.6 mV | yes |
+| cal_switch, sa_latch | cal | x_ff_hot_lv, seed 1 | done_time | 8.602 us | <= 12 us | yes |
+| cal_switch, sa_latch | cal | x_ff_hot_lv, seed 2 | done_time | 8.602 us | <= 12 us | yes |
+| cal_switch, sa_latch | cal | x_ff_hot_lv, seed 1 | offset_cal_stretch | 0.03028 mV (sign -1) | <= 0.3 mV (stretch) | yes (stretch, not judged) |
+| cal_switch, sa_latch | cal | x_ff_hot_lv, seed 2 | offset_cal_stretch | 0.08785 mV (sign +1) | <= 0.3 mV (stretch) | yes (stretch, not judged) |
+| cal_switch, sa_latch | cal | x_ff_hot_lv, seed 1 | offset_before | 0.6463 mV (sign +1) | — | reported |
+| cal_switch, sa_latch | cal | x_ff_hot_lv, seed 2 | offset_before | 0.08785 mV (sign +1) | — | reported |
+| cal_switch, sa_latch | cal | x_ff_hot_lv, seed 1 | (R6 eq step) | 0.4292 mV | <= 3 mV (plan, no locked row) | yes (plan, not judged) |
+| cal_switch, sa_latch | cal | x_ff_hot_lv, seed 2 | (R6 eq step) | 0.3169 mV | <= 3 mV (plan, no locked row) | yes (plan, not judged) |
+| cal_switch, sa_latch | cal | x_ss_bcs_hot_lv, seed 1 | offset_cal | 0.04335 mV (sign -1), code -1 | <= 0.6 mV | yes |
+| cal_switch, sa_latch | cal | x_ss_bcs_hot_lv, seed 2 | offset_cal | 0.1107 mV (sign +1), code +0 (sign bit -1) | <= 0.6 mV | yes |
+| cal_switch, sa_latch | cal | x_ss_bcs_hot_lv, seed 1 | done_time | 8.602 us | <= 12 us | yes |
+| cal_switch, sa_latch | cal | x_ss_bcs_hot_lv, seed 2 | done_time | 8.602 us | <= 12 us | yes |
+| cal_switch, sa_latch | cal | x_ss_bcs_hot_lv, seed 1 | offset_cal_stretch | 0.04335 mV (sign -1) | <= 0.3 mV (stretch) | yes (stretch, not judged) |
+| cal_switch, sa_latch | cal | x_ss_bcs_hot_lv, seed 2 | offset_cal_stretch | 0.1107 mV (sign +1) | <= 0.3 mV (stretch) | yes (stretch, not judged) |
+| cal_switch, sa_latch | cal | x_ss_bcs_hot_lv, seed 1 | offset_before | 0.6471 mV (sign +1) | — | reported |
+| cal_switch, sa_latch | cal | x_ss_bcs_hot_lv, seed 2 | offset_before | 0.1107 mV (sign +1) | — | reported |
+| cal_switch, sa_latch | cal | x_ss_bcs_hot_lv, seed 1 | (R6 eq step) | 0.7006 mV | <= 3 mV (plan, no locked row) | yes (plan, not judged) |
+| cal_switch, sa_latch | cal | x_ss_bcs_hot_lv, seed 2 | (R6 eq step) | 0.6317 mV | <= 3 mV (plan, no locked row) | yes (plan, not judged) |
+| cal_switch, sa_latch | cal | x_ff_wcs_cold_hv, seed 1 | offset_cal | 0.1462 mV (sign -1), code -2 | <= 0.6 mV | yes |
+| cal_switch, sa_latch | cal | x_ff_wcs_cold_hv, seed 2 | offset_cal | 0.152 mV (sign -1), code -1 | <= 0.6 mV | yes |
+| cal_switch, sa_latch | cal | x_ff_wcs_cold_hv, seed 1 | done_time | 8.602 us | <= 12 us | yes |
+| cal_switch, sa_latch | cal | x_ff_wcs_cold_hv, seed 2 | done_time | 8.602 us | <= 12 us | yes |
+| cal_switch, sa_latch | cal | x_ff_wcs_cold_hv, seed 1 | offset_cal_stretch | 0.1462 mV (sign -1) | <= 0.3 mV (stretch) | yes (stretch, not judged) |
+| cal_switch, sa_latch | cal | x_ff_wcs_cold_hv, seed 2 | offset_cal_stretch | 0.152 mV (sign -1) | <= 0.3 mV (stretch) | yes (stretch, not judged) |
+| cal_switch, sa_latch | cal | x_ff_wcs_cold_hv, seed 1 | offset_before | 0.6511 mV (sign +1) | — | reported |
+| cal_switch, sa_latch | cal | x_ff_wcs_cold_hv, seed 2 | offset_before | 0.2457 mV (sign +1) | — | reported |
+| cal_switch, sa_latch | cal | x_ff_wcs_cold_hv, seed 1 | (R6 eq step) | 0.2951 mV | <= 3 mV (plan, no locked row) | yes (plan, not judged) |
+| cal_switch, sa_latch | cal | x_ff_wcs_cold_hv, seed 2 | (R6 eq step) | 0.2251 mV | <= 3 mV (plan, no locked row) | yes (plan, not judged) |
+
+Binding rows missed: 0; runs with no figure: 0.
+<!-- end: generated by sweeps/crossings.py -->
+
+In the run of 2026-12-25 12:22 (the table above as that run wrote it) no block stopped working
+and no row was missed at a crossing, so nothing was mended and no case is added as a row. Least
+margins: trim_range 12.42 mV at x_ff_wcs_cold_hv (fast and cold sets the range, the passives do
+not), pm_cm 61.3 deg and dc_gain 62.6 dB at x_ss_bcs_hot_lv, settling 70.5 ns at
+x_ss_bcs_hot_lv; the plan's R6 equaliser step is at most 0.70 mV (ss_bcs hot). Two seeds only
+for `cal`, nominal for the other benches; schematic, the drawn core not used here.
+
+**Failure met, cause and fix.** The first `make crossings` (12:05) gave no `loop` figure at any
+crossing ("Transient op failed", "singular matrix: check node rp2"): the run read
+benches/loop.sp from the working tree while that deck was being edited (an open-loop copy whose
+nodes had no DC path yet). Fix: sweeps/crossings.py now copies the tree once at the start and
+runs every bench on that snapshot; a run that gives no figure is still printed as "did not run"
+and fails the target.
+
+## The drawn core
+
+`layout/ota_core.tcl` draws spice/ota_core.sp in Magic from the kit's generators
+(sg13_lv_nmos/pmos, cap_cmim, rppd, rhigh), every wire a box computed from the devices'
+positions; `make layout` runs it in batch and `layout/fix_gds.py` then adds EXTBlock (111/0)
+over the rppd and rhigh bodies and nSD (7/0) over the rhigh ones, which Magic's GDS lacks.
+`make layout-png` draws docs/layout_ota_core.png (layout/plot_layout.py, KLayout). The device
+sizes are Tcl variables at the top of the script and must be kept equal to the schematic (LVS
+says so when they are not). With the core drawn, the six estimated wire loads (`Xcw_*`,
+cparasitic) left spice/ota_core.sp; the extracted wiring replaces them.
+
+**Floorplan (bottom to top), mirror-symmetric about x = 0, P side left.**
+Row A: composite-sink bottoms XM7PB | reference XMRB | XM7NB; row B: the tops XM7PT | XMRT |
+XM7NT over them at the same x (22 fingers each; XM7N* flipped), so each x7p/x7n strap is a
+straight M4 line. Row C: tail XM5, the pair bottoms as D A B B A D (A = XM1B, B = XM2B, 14 um
+halves, D = dummies with gate, source and drain on the substrate rail), then XM10, XM8, XM9.
+Row D: the pair tops as D A B B A B A A B D (2-finger units; common centroid for both, and the
+row is its own mirror image with A and B exchanged, so d1p and d1n, x1 and x2, inp and inn have
+equal wires). Row E, one n-well: XM6P | loads D 11 3 4 12 | 12 4 3 11 D | XM6N, each load split
+into two halves about the centre (XM3/XM4 interdigitated, XM11/XM12 beside them). Row F: XCCP
+and XCCN with XRZP/XRZN between them. Sides: XRSP/XRSN as ten 58 um rhigh pieces in series each,
+with XCSP/XCSN below them; the cms track runs under the whole block. Substrate tap strips under
+every NMOS row (joined in M1 at both ends), an n-well tap strip under row E. Wiring: M2 stripes
+and gate jogs (the generator's), M3 tracks along the rows, M4 straps across them, M5/TopMetal1
+at the MIM caps. In each pair-top unit the drain (d1p/d1n) is the shared middle stripe, so
+neighbouring units face each other with x1/x2, and d1p, d1n run on the outer tracks of row D;
+in row E the cmfb track runs between d1p and d1n. Ports are labelled on metal in the top cell,
+and the inner nets tl, x1, x2 and cmfb too.
+
+**Size:** 90.92 um x 100.23 um (Magic's bounding box, `make layout`), ota_core.area_um2 =
+9112.9 (`signoff run signoff/ota_core.toml`). The sides of rows C and D are empty: the rows
+of 22-finger sinks and the two 27 um Miller caps set the width.
+
+**DRC and LVS** (`signoff run signoff/ota_core.toml`): DRC no violation (KLayout, the kit's
+deck; density and antenna rules are not run by it); LVS: 28 devices and 12 ports match
+(netgen, after the layout's fingers and halves are merged and the shorted dummies dropped).
+The planted fault tests/faults/pair_drain_wrong_side.patch (XM1T's drains strapped to the d1n
+track) is caught by LVS in the same run. core_ugbw passes at all five corners.
+
+**core_ac, extracted against schematic** (`signoff sim signoff/ota_core.toml core_ac --corner C`,
+and the same with `--schematic`; the locked row is ugbw >= 35 MHz):
+
+| corner | gain_db ext / sch | ugbw_mhz ext / sch | pm_open_deg ext / sch |
+|---|---|---|---|
+| tt | 67.92 / 67.91 | 59.21 / 59.33 | 81.7 / 82.6 |
+| ss_cold | 66.47 / 66.46 | 75.02 / 75.03 | 87.0 / 88.0 |
+| ss_hot | 62.63 / 62.61 | 38.27 / 38.33 | 84.3 / 85.1 |
+| ff_cold | 71.84 / 71.83 | 85.51 / 85.81 | 76.1 / 77.1 |
+| ff_hot | 66.98 / 66.93 | 46.87 / 47.03 | 76.3 / 77.2 |
+
+**What extraction adds** (signoff's pex item, capacitance only, no wire resistance since
+parasitics is "c"): ota_core.wiring_fF = 637.7. Per net, summed from the pex netlist
+build/signoff/ota_core/netlists/ota_core.spice by a scratch script: d1p 36.9 fF, d1n 37.7 fF
+(d1p-d1n coupling under 0.3 fF), outp 67.2 fF, outn 67.3 fF (of which 27 fF to vdd along XM6
+and 16 fF to x7p/x7n along the sinks), x1 40.2 fF, x2 39.6 fF (10.8 fF between them), cmfb
+26.9 fF, ibn 141 fF (the gate lines of the 44-finger sinks). Against the schematic without its
+wire loads, that costs 0.2% of UGB at ss_hot (0.1-0.4% elsewhere) and about 1 deg of open-loop
+phase margin; the margin to the row at ss_hot stays 9%.
+
+**Design failures met (cause, fix):**
+- LVS: "the resistor has no EXTBlock, so it is no device". The first fix_gds.py drew EXTBlock
+  from GatPoly (5/0) alone, which in Magic's rppd/rhigh is only the contact heads; the body is
+  PolyRes (128/0). Fix: the mark covers both, grown by 0.18 um (the kit PCell's Rhi_c). Then
+  DRC EXTB.b (space 0.31 um) between the ten rhigh pieces 0.48 um apart: the marks are merged
+  by a 0.2 um closing, one mark over the whole array as the kit's PCell draws it.
+- LVS: x7n shorted to ibn. After the sinks grew from 17 to 22 fingers, the last x7n strap (every
+  fourth drain stripe) fell on the x of the ibn M4 trunk. Fix: the straps stop two stripes short
+  of the centre, and the ibn trunk runs over the reference's gate.
+- LVS: XM2T's drain and gate open. The row D tracks of the B units spanned only those units
+  and ended before the d1n and inn straps. Fix: explicit track extensions to each strap; the
+  d1p/d1n straps now sit over the outermost A/B unit's drain, computed from the placement.
+- LVS: the Miller caps' top plates open, then DRC MIM.e/TM1.a/TM1.b. The TopMetal1 strip ran at
+  the output trunk's x, outside the cap, then as an L along the MIM edge (0.15 um from MIM,
+  0.6 needed). Fix: TopMetal1 leaves the plate straight down across its bottom edge, TopVia1
+  below the plate, M5 across to the output trunk.
+- DRC M2.d (area 0.144 um2): the generator's M2 on rhigh end contacts (0.133 um2) and on the
+  gate contacts of the 0.7 um dummies. Fix: M2 patches on each.
+- DRC M3.b: two via pads 0.17 um apart on the cmfb track (XM8's drain and the strap). Fix:
+  strap 0.75 um from the stripe.
+- d1p-d1n coupling 9.9-11.2 fF (first clean cut: adjacent M3 tracks over the pair tops and
+  unit edges with d1p facing d1n; d1p 49.5 fF against d1n 46.5 fF, since A B B A A B B A gave
+  the A units a longer track). Fix: the order and stripe assignment above; d1p 36.9, d1n
+  37.7 fF, coupling under 0.3 fF.
+- Limit found while testing re-sizes (scratch copies): the script stays DRC and LVS clean with
+  XM6 at 12 x 12u/0.3u, sinks at 26 fingers, tails at 4 fingers, Cc 28 um and Rz 1.5u x 7u; with
+  XM6 at l = 0.2 um or less the generator's gate contacts on adjacent fingers violate M1.b/M2.b
+  (0.58 um pitch), so a shorter XM6 needs alternating top/bottom gate contacts first. The
+  script stops with an error if a device whose finger count the rows C-E fix (pair, loads, CM
+  pair, reference) changes in count.
+
+## Calibration over the trim range (outside CI)
+
+CI's calibrations see the kit's mismatch only (raw offsets under 0.7 mV, codes -2..+2), so the MSB
+decisions and the ends of the range are never calibrated there. `make cal-range`
+(sweeps/cal_range.py) copies the tree (tracked and untracked files as they stand, plus
+build/rtl) into build/cal-range/pos and build/cal-range/neg, applies the deliberate test
+offsets tests/cases/offset_skew_pos.patch and offset_skew_neg.patch (not the product), and runs
+the `cal` bench of signoff/pegged_ota.toml on each copy at ss_cold and ss_hot, the two ends of
+the LSB, with `--schematic` (the schematic even once the core is drawn) and `--samples 0`
+(checked: the nominal run, models without mismatch, so the raw offset is the skew's alone).
+Each patch sizes the bottom device of one composite input device (XM2B for +, XM1B for -) from
+28u/1u to 34.8u/1.28u. A width skew alone gives an offset that grows with temperature, and so
+does the longer L's shift of the opposite sign; together they hold it nearly flat. Trim bench's
+code-zero offset on scratch copies (schematic, nominal; ss_cold / ss_hot, mV): width 35.4u
++12.10 / +17.25; 42u/1.5u (W/L kept) +18.19 / +20.40; 28u/1.2u -0.47 / -4.15; 35.2u/1.3u
++11.06 / +11.43; 34.8u/1.28u +10.59 / +10.97, kept. At ss_hot 10.97 mV is 15.83 LSB: the
+first magnitude trial (16, less the half cell, 15.5 LSB = 10.74 mV) is 0.23 mV away, so the
+run crosses the 15-16 MSB step; at ss_cold 10.59 mV is 26.3 LSB, near the top of the range.
+
+<!-- begin: generated by sweeps/cal_range.py (make cal-range); do not edit by hand -->
+Run: `make cal-range` (sweeps/cal_range.py), 2026-12-25 12:21 (machine time), tree 8f31f53 with uncommitted changes (.ci/run, Makefile, benches/ac.sp, benches/cmstep.sp, benches/core_ac.sp, benches/headroom.sp, benches/loop.sp, benches/measure.py, benches/power.sp, docs/design-notes.md, docs/layout_ota_core.png, layout/, signoff/ota_core.limits.toml, signoff/ota_core.toml, signoff/pegged_ota.toml, spice/cal_switch.sp, spice/ota_core.sp, sweeps/, tests/cases/nan_power.dat, tests/cases/offset_skew_neg.patch, tests/cases/offset_skew_pos.patch, tests/cases/short_row_cmstep.dat, tests/faults/pair_drain_wrong_side.patch, tests/test_measure.py). Schematic figures (`--schematic`), whole circuit with trim_sar co-simulated, nominal runs (`--samples 0`, no mismatch draw), on copies in build/cal-range/pos and build/cal-range/neg patched with the deliberate test offsets tests/cases/offset_skew_pos.patch and offset_skew_neg.patch (not the product). Commands, in each copy: `signoff sim signoff/pegged_ota.toml cal --corner C --schematic --samples 0` and `signoff sim signoff/pegged_ota.toml trim --corner C --schematic` (LSB). Pass: offset_after_mv <= 0.6 (offset_cal) and t_done_us <= 12 (done_time). The code is sign-magnitude (code_sign x code_mag); the nearest code is -offset_before / LSB by the sign line.
+
+| test offset | corner | offset_before_mv (signed) | LSB mV (trim) | nearest code | code_sign | code_mag | code | offset_after_mv | after, sign | t_done_us | met |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| pos (offset_skew_pos.patch) | ss_cold | +10.5927 | 0.4031 | -26 (-26.28) | -1 | 26 | -26 | 0.0205 | +1 | 8.602 | yes |
+| pos (offset_skew_pos.patch) | ss_hot | +10.9745 | 0.6931 | -16 (-15.83) | -1 | 16 | -16 | 0.1683 | -1 | 8.602 | yes |
+| neg (offset_skew_neg.patch) | ss_cold | -10.5926 | 0.4031 | +26 (+26.28) | +1 | 26 | +26 | 0.0743 | -1 | 8.602 | yes |
+| neg (offset_skew_neg.patch) | ss_hot | -10.9746 | 0.6931 | +16 (+15.83) | +1 | 16 | +16 | 0.1478 | +1 | 8.602 | yes |
+
+Misses and runs with no figure: 0.
+<!-- end: generated by sweeps/cal_range.py -->
+
+In the run of 2026-12-25 12:21 (the table above as that run wrote it), all four calibrations land on
+the nearest code, and the MSB decision is kept at ss_hot (code +-16 for 15.83 LSB).
+offset_after lies within 0.1 mV of offset_before + code x LSB, where LSB
+is trim's mean over +-31 (ss_cold: +0.112 predicted, +0.021 read for +, -0.112 and -0.074 for -;
+ss_hot: -0.115 and -0.168, +0.115 and +0.148): the DAC's shift at codes 26 and 16 departs from
+its mean step by 0.04-0.09 mV, inside the half-LSB rounding. Not run here: the fast corners,
+mismatch seeds on top of the test offset, and the extracted core.
+
+## Benches and switch changes of stage 2
+
+All figures here are schematic. The core was being re-sized during this work, so two versions
+of `spice/ota_core.sp` appear: the **stage-1 core** (M6 130u/0.6u at 180 uA, Cc 0.9 pF, Rz
+1.0 kOhm, wire loads) and the **V1 core** (the section "Stage 2, V1" above). "Project run" is
+`signoff sim signoff/pegged_ota.toml BENCH --corner C` on the working tree (V1 core, cal_switch
+as now). "Frozen copy" is the same command on a scratch copy of that configuration whose
+[library] points at copies of the cells (one core version, one switch version each), so that a
+before/after pair sees one core; scratch files are not part of the project.
+
+**cmstep (new bench, row `cm_settle`).** `benches/cmstep.sp`: the step bench's feedback, loads,
+neighbours and reset phase, the source's common mode stepped 0.6 -> 0.7 V at 100 ns and back at
+600 ns (1 ns edges, 1 kOhm per side). `measure.py cmstep` reads V(outp)+V(outn): settling to
++-1 mV of its final value (1 mV of the sum is 0.5 mV of output CM, 0.5% of the 0.2 V source-sum
+step; the record must be flat to 0.25 mV over its last 100 ns before each edge, or the run
+fails), the peak deviation, and the lobes outside the band (one more at each change of sign).
+Project runs:
+
+| corner | t_settle_cm_ns (rise / fall) | cm_lobes | cm_peak_mv |
+|---|---|---|---|
+| tt | 144.0 (144.0 / 144.0) | 3 | 10.77 |
+| ss_cold | 203.6 (203.6 / 203.0) | 3 | 10.71 |
+| ss_hot | 179.8 (168.6 / 179.8) | 3 | 12.11 |
+| ff_cold | 111.6 (110.8 / 111.6) | 3 | 9.63 |
+| ff_hot | 113.4 (102.2 / 113.4) | 3 | 11.64 |
+
+Stage-1 core (frozen copy, d1 switch NMOS 16u): 141.0 / 203.4 / 175.6 / 109.4 / 110.8 ns, 3 lobes
+at every corner. The response is the edge's feedthrough spike (10-17 mV), one fast overshoot a few
+ns later, and a slow hump of 3 mV (the CM sense network, rhigh against its bypass cap) that
+returns inside 1 mV without ringing: no ringing, so the tail was left as it is. The row's limit
+(3 lobes) was checked on frozen copies of the V1 core with a capacitor added on cmfb (scratch,
+tt, `loop` and `cmstep`): pm_cm 71.6 / 67.5 / 58.2 / 46.8 / 42.1 deg gave 3 lobes (144 / 141 /
+134 / 112 / 100 ns); 31.0 deg gave 5 lobes (191 ns); 8.7 deg had not settled when the source
+stepped back (no figure: a failed run). The settling time does not tell a ringing loop from
+the slow sense hump (ss_cold 204 ns well damped, 191 ns at 31 deg), so the row counts lobes.
+
+**power (rewritten).** `benches/power.sp` holds three copies of the analog circuit, one for each
+code (+31, -31, 0), each on its own supply, in the specified unity-gain capacitive feedback with
+the step bench's reset phase, cal/eq/lclk low through the kit buffers; each supply current is
+averaged over 1-2 us of a transient. `power_mw` is the largest of the three. Project run, tt:
+power_mw 0.738, idd_pos_ua 615.1, idd_neg_ua 615.1, idd_zero_ua 613.1; the outputs sit at
+0.619/0.635 V at +-31 and 0.603 V at 0 (scratch copy of the deck that saves them). Stage-1 core
+(frozen copy, stage-1 switch): 0.610 mW, 508.1 / 508.1 / 506.5 uA, where the former deck (code
++31, no feedback, outputs at 0.07 and 1.18 V) read 0.536 mW, 446.8 uA.
+
+**headroom (nets only).** `benches/headroom.sp` probes v(xdut.tl), v(xdut.x1), v(xdut.x2),
+v(d1p), v(d1n) (and the pins gp, gn, icore) and reads each vdss from a replica in the bench
+(XR1T, XR2T as XM1T/XM2T, XR5 as XM5: same kind, size and junctions; gate, source, bulk and drain
+held by VCVS at the core device's node voltages). A test compares the replicas' lines with
+the core's. Check on the V1 core, scratch copy of the deck with both probes (`--schematic`):
+replica and by-name vdss and ids agree to 1e-10; ss_cold: vdss top device 88.33 mV, tail
+152.45 mV, sat_margin_mv 73.41 (tail; pair 168.6); tt: 112.10 / 182.74 mV, sat_margin_mv 118.70
+(tail; pair 246.3). Project runs with the by-name probes removed: 73.41 (ss_cold), 118.70 (tt).
+The stage-1 core with the former deck: 74.90 (ss_cold), 118.81 (tt).
+
+**cal_switch: equaliser step at ss_cold (R6, budget 3 mV).** `signoff sim ... cal --corner
+ss_cold` (6 seeds), eq_step_mv over the seeds:
+
+| core | change | eq_step_mv | offsets after, mV |
+|---|---|---|---|
+| stage-1 | stage-1 switch (d1 4u n + 4u p; outputs 26u + 26u) (project run and frozen copy) | 2.80-5.32 | 0.018-0.189, every code the nearest |
+| stage-1 | d1 NMOS 12u (project run) | 1.28-2.25 | same |
+| stage-1 | d1 NMOS 16u (frozen copy) | 0.91-1.86 | same |
+| stage-1 | d1 NMOS 16u, output PMOS 52u (frozen copy) | 0.56-1.20 | same |
+| V1 | stage-1 switch (frozen copy) | 4.60-10.07 | 0.023-0.232, seed 2 one LSB short |
+| V1 | d1 NMOS 16u (frozen copy) | 1.76-3.85 | same |
+| V1 | d1 NMOS 32u (frozen copy) | 0.98-3.07 | same |
+| V1 | d1 NMOS 16u, output PMOS 52u, kept (frozen copy and project run) | 1.07-2.43 | same |
+| V1 | d1 NMOS 16u, output PMOS 78u (frozen copy) | 0.77-1.77 | same |
+
+Kept: d1 NMOS 16u (PMOS 4u), output PMOS 52u (NMOS 26u). d1 sits at 0.525 V at ss_cold (0.59-0.93
+V elsewhere), where only the NMOS conducts; the outputs sit at vcm, where at ss_cold the PMOS
+does. R_on (scratch, 1 uA, `cal_switch` alone): d1p-d1n at each corner's d1 level, ss_cold / tt
+/ ss_hot / ff_cold / ff_hot: 2.86k / 1.66k / 2.44k / 1.12k / 1.17k -> 0.57k / 0.55k / 0.68k /
+0.52k / 0.59k Ohm; outp-outn at 0.6 V: 872 / 143 / 360 / 65 / 90 -> 584 / 127 / 272 / 61 / 81
+Ohm. Added capacitance, eq off, the other node held (scratch, 1 MHz): **d1p/d1n 6.7 -> 13.7 fF
+each** (+7.0 fF), outputs 29.8 -> 43.2 fF each (78u: 56.6 fF). Cost on the non-dominant pole
+(`ac` on frozen copies of the V1 core, p2_ratio): ff_cold 3.190 -> 3.169 (d1) -> 3.156 (kept;
+3.142 with 78u), tt 4.163 -> 4.118. Project runs at the other corners (V1 core, kept switch):
+eq_step 0.34-0.66 (tt), 0.49-1.06 (ss_hot), 0.23-0.43 (ff_cold), 0.11-0.39 mV (ff_hot); offsets
+after at most 0.251 / 0.341 / 0.189 / 0.316 mV.
+
+**The decision bias toward a smaller magnitude: the half-unit cell.** The half cell reads 0.449
+LSB at ss_cold (0.487 at tt), both cores (scratch copy of `trim` with the DAC's cal driven
+alone and the input switches closed: 0.1807 mV against an LSB of 0.4025 mV). Each magnitude
+decision therefore keeps its bit only above (m - 0.449) LSB: at m = 1 the threshold is 0.2217
+mV instead of 0.2013, a bias of 0.0205 mV toward dropping bits, for either sign of the code.
+Read from the ramps (scratch script on each seed's cal.dat: the slope of V(outp)-V(outn) 150-450
+ns after each release, scaled by the slopes of the larger trials), the last decision's residue
+lies 0.015-0.019 mV below the residue that an exact half cell gives for negative codes and
+0.024-0.040 mV above it for the positive one, on both cores. V1 core, seed 2: offset +0.2318 mV,
+residue at the last trial +0.010 mV, the ramp at -1.73 mV when the latch fired, which the
+latch (offset sigma 1.65 mV) read as positive: code 0 and 0.232 mV left, where code -1 would
+leave 0.170 mV. The equaliser step does not bias: the part that follows the trial's residue has
+the ramp's sign, the rest (the second stages' mismatch) is random in sign and under 2.5 mV,
+0.01 mV at the input after the integration's gain of about 200. Not changed here (trim_dac is
+not this work's block): a half cell of unit width with a source device twice as long (two unit
+source devices in series) would track the unit, as the diode made of unit cells does.
+
+**Design failures, cause and fix.**
+- Equaliser step 4.6-10.1 mV at ss_cold with the V1 core, and still 1.8-3.9 mV (32u: 1.0-3.1)
+  with the d1 switch strengthened alone: the V1 core's second stage (M6 at L 0.25 um, gm6 about
+  3 mS, a larger mismatch) drives its own offset current through the output equaliser (872 Ohm
+  at ss_cold, 0.6 V, against 1/gm6 of about 0.35 kOhm). Fix: output PMOS 26u -> 52u.
+- A scratch capacitance deck read 1.2 nF on an off switch: its junction areas were written as
+  W x 0.34 in m^2 (1.36 mm^2), not W x 0.34e-6. Fixed before any figure was used.
+- The core file changed while a `cal` run was starting, so one d1 attempt (16u, project run)
+  saw an unknown core: every before/after pair in the table was redone on frozen copies.
+
+## Half-unit cell of the trim DAC
+
+The half cell (spice/trim_dac.sp, `trim_dac_half`; the same cell is the half in the DAC's
+diode) was 0.8u/48u under a 2u/1u cascode: narrow-width effect, 0.449 of a unit at ss_cold. It
+is now the unit cell with each device doubled in length by a second copy in series (source
+devices 1.6u/48u twice, then cascodes 4u/1u twice, on one gate), so it holds only the unit's own
+W and L. Ratio half/unit, nominal (no mismatch), schematic: scratch deck scratch/dac/gen.py (not
+committed; corner headers from the `trim` bench's run.sp), trim_dac with bias_mirror, cal high,
+code +1, d1p and d1n held at the trim bench's code-0 level; I(d1p)/I(d1n). 2026-12-25 12:31.
+
+| corner | d1 held, V | before | after | after, d1 held 0.5-1.0 V |
+|---|---|---|---|---|
+| tt | 0.729 | 0.4867 | 0.4961 | 0.4957-0.4979 |
+| ss_cold | 0.534 | 0.4488 | 0.4920 | 0.4907-0.4926 |
+| ss_hot | 0.619 | 0.4803 | 0.4962 | 0.4955-0.4972 |
+| ff_cold | 0.870 | 0.5025 | 0.4976 | 0.4974-0.5013 |
+| ff_hot | 0.962 | 0.5138 | 0.4987 | 0.4987-0.5058 |
+
+Trim range, `signoff sim signoff/pegged_ota.toml trim --schematic` (12:33), tt / ss_cold /
+ss_hot / ff_cold / ff_hot: 15.762 / 12.415 / 21.313 / 12.419 / 20.989 mV, +31 and -31 shifts
+equal to 0.001 mV; before (the trim run of 12:12 left in build/, schematic core, old half
+cell, cal_switch's output equaliser then 26u, off in this bench): 15.783 / 12.470 / 21.351 /
+12.420 / 20.972 mV. The unit is idac / (10 + half), so the fuller half lowers it 0.4% at
+ss_cold. A first run without `--schematic` (ota_core extracted)
+read the same to 0.001 mV. `cal` at ss_cold, `signoff sim signoff/pegged_ota.toml cal --corner
+ss_cold --schematic` (12:36, 6 mismatch samples), offset_after_mv (code): 0.137 (-2), 0.171
+(-1), 0.075 (0), 0.023 (+1), 0.140 (-1), 0.052 (0); every code the nearest, t_done 8.60 us.
+Sample 2, 0.232 mV left at code 0 before, now ends at code -1, 0.171 mV. Not run: the other
+benches, other corners of `cal`, mismatch of the half cell alone.
+
+**Design failures, cause and fix.**
+- One 1.6u/96u source device under the unit's cascode read 0.526-0.592 (0.592 at ss_cold): the
+  kit's NMOS Vth still falls about 10 mV per doubling of L at 24-96 um (0.182 / 0.172 / 0.162 V
+  at tt, 1.6 um wide), so a 96 um device carries 9% more than two 48 um devices in series.
+  Fix: series copies of the unit's devices.
+- Two whole unit cells in series (source, cascode, source, cascode) read 0.502-0.514, outside
+  +/-0.01 at ss_cold: a chain on one gate acts as one device whose threshold varies along the
+  channel, and source-cascode-source-cascode is not the unit's profile stretched twice. Fix:
+  both cascodes at the drain end (source, source, cascode, cascode), the unit's profile.
