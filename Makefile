@@ -45,7 +45,7 @@ pending:
 sizing:
 	$(PYTHON) sizing/gmid.py
 
-plots: rtl
+plots: rtl layout
 	$(PYTHON) docs/plots.py
 
 # outside CI: 7 benches x 4 crossing corners, 3 runs at once, one ngspice thread each

@@ -3,7 +3,9 @@
 signoff sim and draws them from the data files the decks write.
 
     docs/cal_tt.png   the whole circuit calibrating at tt (seed 1 of a mismatch run)
-    docs/ac_tt.png    the core's open-loop Bode plot at tt
+    docs/ac_tt.png    the core's open-loop Bode plot at tt, from the source and from its gates
+Both on the extracted core (signoff/pegged_ota.toml gives ota_core its layout; `make plots`
+builds the layout first); the other blocks are schematics.
 """
 import glob
 import os
@@ -71,7 +73,7 @@ def cal_plot(d):
     a4.plot([t[i] for i in sel], [tab["vod"][i] * 1e3 for i in sel])
     a4.set_ylabel("outp-outn [mV]")
     a4.set_xlabel("time [us], sign decision")
-    fig.suptitle(f"cal, tt, seed 1, schematic: offset {figs['offset_before_mv']:.2f} mV before, "
+    fig.suptitle(f"cal, tt, seed 1, extracted core: offset {figs['offset_before_mv']:.2f} mV before, "
                  f"{figs['offset_after_mv']:.3f} mV after, done {figs['t_done_us']:.2f} us after pg",
                  fontsize=9)
     fig.tight_layout()
@@ -81,17 +83,25 @@ def cal_plot(d):
 def ac_plot(d):
     tab = measure.read_table(os.path.join(d, "ac.dat"))
     figs = measure.ac(d)
-    f, mag, ph = tab["frequency"], tab["hmag"], tab["hph"]
+    f = tab["frequency"]
     fig, ax = plt.subplots(2, 1, figsize=(7, 5), sharex=True)
     import math
-    ax[0].semilogx(f, [20 * math.log10(max(m, 1e-12)) for m in mag])
+    for mag, ph, lab in ((tab["hmag"], tab["hph"], "source to outputs (the rows)"),
+                         (tab["cmag"], tab["cph"], "core's own, gates to outputs")):
+        ax[0].semilogx(f, [20 * math.log10(max(m, 1e-12)) for m in mag], label=lab)
+        ax[1].semilogx(f, ph, label=lab)
     ax[0].axhline(0, color="k", lw=0.5)
     ax[0].set_ylabel("gain [dB]")
-    ax[1].semilogx(f, ph)
+    ax[0].legend(fontsize=7)
+    ax[1].axhline(-135, color="k", lw=0.5, ls=":")
+    ax[1].axvline(figs["p2_mhz"] * 1e6, color="C1", lw=0.8, ls="--")
+    ax[1].axvline(figs["ugbw_core_mhz"] * 1e6, color="C1", lw=0.8, ls=":")
     ax[1].set_ylabel("phase [deg]")
     ax[1].set_xlabel("frequency [Hz]")
-    fig.suptitle(f"ac, tt, schematic: {figs['gain_db']:.1f} dB, unity gain at "
-                 f"{figs['ugbw_mhz']:.1f} MHz, 1 pF per output", fontsize=9)
+    ax[1].set_ylim(-270, 10)
+    fig.suptitle(f"ac, tt, extracted core: {figs['gain_db']:.1f} dB, unity gain at "
+                 f"{figs['ugbw_mhz']:.1f} MHz, 1 pF per output; non-dominant pole "
+                 f"{figs['p2_mhz']:.0f} MHz = {figs['p2_ratio']:.2f} x the core's UGB", fontsize=8)
     fig.tight_layout()
     fig.savefig(os.path.join(ROOT, "docs", "ac_tt.png"), dpi=90)
 

@@ -10,6 +10,10 @@
 * composites: a bottom device and a wider top device on one gate. The top holds the bottom's Vds
 * near 60-90 mV: 4-8x lower gds than one device, the same gm in weak inversion, no bias line.
 * Figures in the comments are tt, 27 C, from the benches' operating point.
+* Drawn: layout/ota_core.tcl draws this netlist (device sizes kept equal there; LVS checks it),
+* and every bench simulates the extracted layout, so this file carries no estimated wire loads.
+* Sizes of the second stage, Cc, Rz and the pair's top devices: docs/design-notes.md, "Stage 2,
+* V1" (the non-dominant pole at 3x the UGB).
 .subckt ota_core vdd vss inp inn outp outn d1p d1n vcm ibn cms cmi
 
 * ---- NMOS reference: composite diode taking ibn (10 uA) ----
@@ -77,7 +81,7 @@ XCSN outn cms cap_cmim w=5u l=5u
 * sign: cmi high -> XM8 more current -> cmfb lower -> loads push d1p/d1n up -> XM6 less -> outputs down
 XM8 cmfb cmi tc vss sg13_lv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XM9 dcm vcm tc vss sg13_lv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-* 10u/1u pair at 20 uA a side (gm/ID about 11); CM loop crossing 6-12 MHz, half the DM one
+* 10u/1u pair at 20 uA a side (gm/ID about 11); CM loop crossing 5-10 MHz
 * diode XM11 matches the loads XM3/XM4 (15u/1u, 1:1 at 20 uA); XM12 balances XM9's drain
 XM11 cmfb cmfb vdd vdd sg13_lv_pmos w=15u l=1u ng=1 as=5.1p ad=5.1p ps=30.68u pd=30.68u
 XM12 dcm dcm vdd vdd sg13_lv_pmos w=15u l=1u ng=1 as=5.1p ad=5.1p ps=30.68u pd=30.68u
