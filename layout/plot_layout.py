@@ -16,7 +16,9 @@ HIDE = {"pSD", "nSD", "EXTBlock", "SalBlock", "Recog", "TEXT", "PolyRes", "RES"}
 
 
 def main(gds, png):
-    lyp = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+    if "PDK_ROOT" not in os.environ:
+        sys.exit("plot_layout.py: PDK_ROOT is not set (the kit's layer colours)")
+    lyp = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")

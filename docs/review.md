@@ -4,8 +4,8 @@ Each finding of the plan's design review (R1–R7), of the second review of the 
 `doc/design_review.rst`), of the stage-1 review (V1–V5) and of the second round of the plan's
 review for stages 2 and 3 (F1, F3, F4; F2 and F5 belong to the model and stand with it in
 `signoff/pending`), with the test or run that covers it here and its status. "CI run" is
-`signoff run signoff/pegged_ota.toml` as `make test` runs it (here: the run of this commit's
-tree, 6 min 13 s); in it the OTA core is its **extracted** layout (capacitance only) and the
+`signoff run signoff/pegged_ota.toml` as `make test` runs it (here: `.ci/run` on a clean clone
+of this stage's tree, 7 min 4 s in all on 8 cores); in it the OTA core is its **extracted** layout (capacitance only) and the
 other blocks are schematics with estimated wire loads (signoff's table calls such rows "met on
 the schematic", since not every block is drawn). Figures are the worst over the corners and
 mismatch samples that the row names.
