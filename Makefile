@@ -3,12 +3,12 @@
 #                 calibrating at typical (done time, code, offset before and after)
 #   make test     the measurement tests, every configuration in signoff/ through `signoff run`,
 #                 and the list of what is still open (signoff/pending)
-#   make sizing   gm/ID sweeps of sg13_lv behind the sizes in spice/ (docs/design-notes.md)
-#   make plots    the PNG plots in docs/ (a calibration transient, the ac Bode plot)
+#   make sizing   gm/ID sweeps of sg13_lv behind the sizes in spice/ (doc/design-notes.md)
+#   make plots    the PNG plots in doc/ (a calibration transient, the ac Bode plot)
 #   make crossings  each block's shortest bench at the ranges' crossings, outside CI
-#                 (sweeps/crossings.toml); table into docs/design-notes.md
+#                 (sweeps/crossings.toml); table into doc/design-notes.md
 #   make cal-range  calibration of +/-10.8 mV test offsets at ss_cold and ss_hot on patched
-#                 copies (tests/cases/offset_skew_*.patch), outside CI; table into docs/design-notes.md
+#                 copies (tests/cases/offset_skew_*.patch), outside CI; table into doc/design-notes.md
 SHELL := /bin/bash
 PYTHON ?= python3
 IVERILOG ?= iverilog
@@ -46,7 +46,7 @@ sizing:
 	$(PYTHON) sizing/gmid.py
 
 plots: rtl layout
-	$(PYTHON) docs/plots.py
+	$(PYTHON) doc/plots.py
 
 # outside CI: 7 benches x 4 crossing corners, 3 runs at once, one ngspice thread each
 crossings: rtl layout
@@ -66,9 +66,9 @@ build/layout/ota_core.gds: layout/ota_core.tcl layout/fix_gds.py
 	@grep -q '^ota_core: bounding box' build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
 	$(PYTHON_EXE) layout/fix_gds.py $@
 
-# the committed picture of the drawn core (docs/layout_ota_core.png)
+# the committed picture of the drawn core (doc/layout_ota_core.png)
 layout-png: layout
-	$(PYTHON_EXE) layout/plot_layout.py build/layout/ota_core.gds docs/layout_ota_core.png
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/ota_core.gds doc/layout_ota_core.png
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 * cmstep: ota_core in unity-gain capacitive feedback, 0.1 V common-mode step at the source
 * Shows the CM loop's stability in the time domain. In this feedback the loop has an inner
 * positive path (output CM -> feedback caps -> gates -> the plain tail's output conductance ->
-* first-stage CM current of the wrong sign; see docs/design-notes.md), so its return ratio at
+* first-stage CM current of the wrong sign; see doc/design-notes.md), so its return ratio at
 * cms-cmi has a right-half-plane pole, and the small-signal margin alone is not the whole story.
 * Source: both sides 0.6 V -> 0.7 V at 100 ns (1 ns edges) through 1 kOhm, back at 600 ns.
 * Same feedback, loads, neighbours and reset phase as benches/step.sp: 1 pF input caps, 1 pF

@@ -189,7 +189,7 @@ def phase_margin(f, T):
     the first fall of |T| through 1, taken as a lag in (-360, 0], plus 180. The distance of
     T from -1 there is what the margin measures; the phase below the crossing is not used,
     because a loop with an inner positive path (the CM loop in capacitive feedback, see
-    docs/design-notes.md) need not start at 0 deg."""
+    doc/design-notes.md) need not start at 0 deg."""
     mag = [abs(x) for x in T]
     if mag[0] <= 1.0:
         raise MeasureError("loop: return ratio below 1 at the lowest frequency")

@@ -3,7 +3,7 @@ Second review of the plan: cases that held
 
 Two cases were raised by a second reading of the plan and the specification. Each was checked
 against the circuit and logic of this project as described below; both held for the plan, and
-both are fixed at their cause. The project's review table (``docs/review.md``) carries each as
+both are fixed at their cause. The project's review table (``doc/review.md``) carries each as
 a row with its test or run.
 
 Case 1 — a live input during calibration

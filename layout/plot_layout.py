@@ -1,8 +1,8 @@
-"""Draw docs/layout_ota_core.png from the built GDS (make layout-png).
+"""Draw doc/layout_ota_core.png from the built GDS (make layout-png).
 
-The picture in docs/ is generated: run `make layout-png` after `make layout` to renew it.
+The picture in doc/ is generated: run `make layout-png` after `make layout` to renew it.
 KLayout's own view with the kit's layer colours (sg13g2.lyp), all hierarchy levels shown.
-Usage: $PYTHON_EXE layout/plot_layout.py build/layout/ota_core.gds docs/layout_ota_core.png
+Usage: $PYTHON_EXE layout/plot_layout.py build/layout/ota_core.gds doc/layout_ota_core.png
 """
 import os
 import sys

@@ -67,7 +67,7 @@ XMeo_p outp eqb outn vdd sg13_lv_pmos w=52u l=0.25u ng=8 as=10.4p ad=10.4p ps=28
 * 16u (R_on 0.57k Ohm at ss_cold against 2.9k with 4u), the PMOS stays 4u. The 12 um added
 * put 7 fF more on each of d1p/d1n, which lowers the non-dominant pole (13.7 fF on each with
 * eq off, was 6.7 fF with 4u + 4u; d1n held). Both equalisers together: eq step at ss_cold
-* 1.1-2.4 mV over 6 seeds (4.6-10.1 mV before; docs/design-notes.md)
+* 1.1-2.4 mV over 6 seeds (4.6-10.1 mV before; doc/design-notes.md)
 XMed_n d1p eq d1n vss sg13_lv_nmos w=16u l=0.25u ng=2 as=3.2p ad=3.2p ps=10u pd=10u
 XMed_p d1p eqb d1n vdd sg13_lv_pmos w=4u l=0.25u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 .ends cal_switch

@@ -4,7 +4,7 @@
 *   ibn: 10 uA sourced in by bias_mirror; sets every NMOS current source.
 *   cms: midpoint of the output CM sense; cmi: sensing gate of the CM error amplifier.
 *   cms and cmi are joined outside (top netlist, benches); the CM loop probe breaks them.
-* Sizing basis: sizing/gmid_*.sp sweeps and docs/design-notes.md "ota_core and bias_mirror".
+* Sizing basis: sizing/gmid_*.sp sweeps and doc/design-notes.md "ota_core and bias_mirror".
 * NMOS output conductance in this kit is high (gm/gds 23 at L = 1 um, 0.25 V; 43 at L = 2 um,
 * 0.6 V; 42 at L = 4 um, 0.4 V), so the input pair and the second-stage sinks are self-cascoded
 * composites: a bottom device and a wider top device on one gate. The top holds the bottom's Vds
@@ -12,7 +12,7 @@
 * Figures in the comments are tt, 27 C, from the benches' operating point.
 * Drawn: layout/ota_core.tcl draws this netlist (device sizes kept equal there; LVS checks it),
 * and every bench simulates the extracted layout, so this file carries no estimated wire loads.
-* Sizes of the second stage, Cc, Rz and the pair's top devices: docs/design-notes.md, "Stage 2,
+* Sizes of the second stage, Cc, Rz and the pair's top devices: doc/design-notes.md, "Stage 2,
 * V1" (the non-dominant pole at 3x the UGB).
 .subckt ota_core vdd vss inp inn outp outn d1p d1n vcm ibn cms cmi
 
@@ -26,7 +26,7 @@ XMRT ibn ibn xr vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=1
 * bottom 28u/1u sets gm (weak inversion, composite gm1 about 0.35 mS at 20 uA); top 112u/0.7u (4x W)
 * holds the bottom's Vds near 60 mV and cuts the composite's gds 8x; L 0.7 um (not 1 um) halves
 * the top's gate and drain charge on x1/d1, which lifts the non-dominant pole 10% at ff_cold for
-* 0.8 dB of gain (docs/design-notes.md, V1)
+* 0.8 dB of gain (doc/design-notes.md, V1)
 XM1B x1 inp tl vss sg13_lv_nmos w=28u l=1u ng=2 as=9.52p ad=5.32p ps=57.36u pd=28.76u
 XM1T d1p inp x1 vss sg13_lv_nmos w=112u l=0.7u ng=8 as=25.48p ad=21.28p ps=143.6u pd=115u
 XM2B x2 inn tl vss sg13_lv_nmos w=28u l=1u ng=2 as=9.52p ad=5.32p ps=57.36u pd=28.76u

@@ -14,7 +14,7 @@ in the copy, one ngspice thread a run, at most three at once:
     signoff sim signoff/pegged_ota.toml trim --corner C --schematic -j 1
 (--samples 0: the nominal run, no mismatch draw; trim gives the LSB, hence the nearest code).
 Pass: offset_after_mv <= 0.6 and t_done_us <= 12 (rows offset_cal and done_time), at both
-signs and both corners. Writes the table into docs/design-notes.md between the markers of
+signs and both corners. Writes the table into doc/design-notes.md between the markers of
 "## Calibration over the trim range (outside CI)" (text outside the markers is kept).
 Exit 1 if a run gave no figure, a patch did not apply, or a row was missed.
 

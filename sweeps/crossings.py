@@ -7,7 +7,7 @@ three runs at once), in a snapshot of the tree taken at the start (its files, tr
 untracked but not ignored, as the working tree holds them, plus build/rtl and the drawn
 core's GDS, copied into build/sweeps/crossings/tree), so that every run sees the same sources;
 reads the figures that benches/measure.py printed into each run's post.log, holds them to the locked rows' limits (typed in below with their row names) and
-writes the table into docs/design-notes.md, between the markers of the section
+writes the table into doc/design-notes.md, between the markers of the section
 "## Crossings (outside CI)" (made at the end of the file if it is missing; text outside the
 markers is kept). Exit 1 if any run gave no figure or any binding row was missed.
 

@@ -7,7 +7,7 @@ import shutil
 import subprocess
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-NOTES = "docs/design-notes.md"
+NOTES = "doc/design-notes.md"
 
 
 def git(*args):

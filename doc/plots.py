@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
-"""Generator of the PNG plots in docs/ (`make plots`): it runs two benches at typical with
+"""Generator of the PNG plots in doc/ (`make plots`): it runs two benches at typical with
 signoff sim and draws them from the data files the decks write.
 
-    docs/cal_tt.png   the whole circuit calibrating at tt (seed 1 of a mismatch run)
-    docs/ac_tt.png    the core's open-loop Bode plot at tt, from the source and from its gates
+    doc/cal_tt.png   the whole circuit calibrating at tt (seed 1 of a mismatch run)
+    doc/ac_tt.png    the core's open-loop Bode plot at tt, from the source and from its gates
 Both on the extracted core (signoff/pegged_ota.toml gives ota_core its layout; `make plots`
 builds the layout first); the other blocks are schematics.
 """
@@ -77,7 +77,7 @@ def cal_plot(d):
                  f"{figs['offset_after_mv']:.3f} mV after, done {figs['t_done_us']:.2f} us after pg",
                  fontsize=9)
     fig.tight_layout()
-    fig.savefig(os.path.join(ROOT, "docs", "cal_tt.png"), dpi=80)
+    fig.savefig(os.path.join(ROOT, "doc", "cal_tt.png"), dpi=80)
 
 
 def ac_plot(d):
@@ -103,7 +103,7 @@ def ac_plot(d):
                  f"{figs['ugbw_mhz']:.1f} MHz, 1 pF per output; non-dominant pole "
                  f"{figs['p2_mhz']:.0f} MHz = {figs['p2_ratio']:.2f} x the core's UGB", fontsize=8)
     fig.tight_layout()
-    fig.savefig(os.path.join(ROOT, "docs", "ac_tt.png"), dpi=90)
+    fig.savefig(os.path.join(ROOT, "doc", "ac_tt.png"), dpi=90)
 
 
 if __name__ == "__main__":

@@ -87,7 +87,7 @@ core's pole. The mismatch draws of the kit on the extracted core give raw offset
 `make cal-range` (below). The planted faults are caught: the DAC's sign routing swapped fails
 `function_tt`; a pair drain strapped to the wrong side in the layout script fails LVS.
 
-Outside CI (recorded in `docs/design-notes.md` with their commands and dates): `make
+Outside CI (recorded in `doc/design-notes.md` with their commands and dates): `make
 crossings` runs each block's shortest bench at the ranges' crossings (slow-cold at 1.32 V,
 fast-hot at 1.08 V, slow MOS with bcs passives, fast MOS with wcs passives) on the extracted
 core; `make cal-range` calibrates test offsets of about ±10.6 mV (ss_cold) and ±11.0 mV (ss_hot,
@@ -95,14 +95,14 @@ across the 15↔16 MSB step) on the schematic.
 
 Plots (typical corner, extracted core; from `make plots` and `make layout-png`): a calibration,
 seed 1:
-![calibration at tt](docs/cal_tt.png)
+![calibration at tt](doc/cal_tt.png)
 the core's open-loop response with 1 pF per output, from the source and from its own gates:
-![ac at tt](docs/ac_tt.png)
+![ac at tt](doc/ac_tt.png)
 and the drawn core:
-![layout of the OTA core](docs/layout_ota_core.png)
+![layout of the OTA core](doc/layout_ota_core.png)
 
-Design notes, with each failure met and its fix and what extraction moved: `docs/design-notes.md`.
-Review findings and their tests: `docs/review.md` and `doc/design_review.rst`.
+Design notes, with each failure met and its fix and what extraction moved: `doc/design-notes.md`.
+Review findings and their tests: `doc/review.md` and `doc/design_review.rst`.
 
 ## Commands
 

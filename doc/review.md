@@ -18,13 +18,13 @@ mismatch samples that the row names.
 | R4 — trim LSB follows kT/q | `trim` at all corners prints range and LSB; `cal` over 6 seeds at every corner (`offset_cal`) | met: range ≥ 12.415 mV (ss_cold), LSB 0.688 mV at ss_hot (half 0.344 mV); offset after calibration ≤ 0.332 mV over 30 draws (CI run, extracted core); the 0.3 mV stretch missed in 2 of 30, as the plan expected (`signoff/pending`) |
 | R5 — two cycles a decision | `cal.t_done_us` at every corner (`done_time`), cycle-counted schedule in `rtl/trim_sar.sv`; the logic's bench at 40/50/60% duty (`sar_tb`) is not built yet | met: 8.60 us at every corner and seed; `sar_tb` pending |
 | R6 — equaliser strength, mid-rail dead band | `cal` prints the output difference as each eq opens (`eq_step_mv`, budget ≤ 3 mV) and 20 ns later (`eq_out20_mv`); `cal` runs at ss_cold in CI and at the slow-cold crossing (`make crossings`) | met: eq_step 0.75–1.68 mV at ss_cold, ≤ 0.87 mV elsewhere (CI run, extracted core) after the d1 and output equalisers were strengthened (V4); 0.51 mV at most over the crossings (`make crossings`, extracted core) |
-| R7 — DC gain allowance at the hot corners | `ac` at all five corners; gm/ID and gm/gds sweeps of sg13_lv at 27 and 125 C (`make sizing`, `sizing/gmid.py`), cited in `docs/design-notes.md` | met: 62.61 dB at ss_hot, 66.8 dB at ff_hot (extracted core); below the plan's 64 dB hot target since V1 shortened M6 and the pair's top devices, 2.6 dB above the row |
+| R7 — DC gain allowance at the hot corners | `ac` at all five corners; gm/ID and gm/gds sweeps of sg13_lv at 27 and 125 C (`make sizing`, `sizing/gmid.py`), cited in `doc/design-notes.md` | met: 62.61 dB at ss_hot, 66.8 dB at ff_hot (extracted core); below the plan's 64 dB hot target since V1 shortened M6 and the pair's top devices, 2.6 dB above the row |
 | S1 — a live input during calibration | `cal_switch` opens the gates from the pins and ties them to vcm while cal; the `cal` bench keeps a 10 mV peak, 100 kHz differential source live through 1 kOhm per side during calibration, so the decisions meet both signs | met: offset after calibration ≤ 0.342 mV at every corner with the source live |
 | S2 — code held through a pg drop | `rtl/trim_sar.sv`: pg low resets sequencer and controls, not the code, which is cleared at the synchronised pg rise; the logic's bench with a pg fall after done (`sar_tb`) and the reset test (`sar_reset`) are not built yet | logic changed; its tests pending (`signoff/pending`) |
-| V1 — non-dominant pole at 3× the UGB | `ac` prints the non-dominant pole of the core's own transfer V(outp−outn)/V(gp−gn) (`p2_mhz`, the −135 deg point) over the core's UGB (`p2_ratio`, row `nondominant_pole` of the project's own, ≥ 3 at every corner), the input pole apart (`f_in_mhz`); `loop` prints the pole over the DM crossover (`p2_loop_ratio`); three recorded attempts in `docs/design-notes.md` | met, extracted core: p2_ratio ≥ 3.15 (ff_cold; 4.09 at tt), p2 over the DM crossover ≥ 10.4; M6 130u/0.25u at 233 uA, pair tops L 0.7 um, Cc 1.0 pF, Rz 1.5 kOhm; power 0.738 mW |
+| V1 — non-dominant pole at 3× the UGB | `ac` prints the non-dominant pole of the core's own transfer V(outp−outn)/V(gp−gn) (`p2_mhz`, the −135 deg point) over the core's UGB (`p2_ratio`, row `nondominant_pole` of the project's own, ≥ 3 at every corner), the input pole apart (`f_in_mhz`); `loop` prints the pole over the DM crossover (`p2_loop_ratio`); three recorded attempts in `doc/design-notes.md` | met, extracted core: p2_ratio ≥ 3.15 (ff_cold; 4.09 at tt), p2 over the DM crossover ≥ 10.4; M6 130u/0.25u at 233 uA, pair tops L 0.7 um, Cc 1.0 pF, Rz 1.5 kOhm; power 0.738 mW |
 | V2 — CM loop with an inner positive path | `cmstep`: a 0.1 V common-mode step at the source through 1 kOhm per side in the specified feedback, both directions; prints the settling of V(outp)+V(outn) and its lobes (excursions outside ±1 mV, one more at each change of sign), row `cm_settle` (≤ 3 lobes, every corner) of the project's own | met, extracted core: 3 lobes at every corner (an edge spike, one overshoot, a slow hump of the CM sense; 5 lobes at 31 deg of CM margin in a degraded scratch copy), settling 116–211 ns; no tail change needed |
-| V3 — calibration over the whole trim range | `make cal-range` (outside CI): test offsets of about ±10.6 mV (ss_cold) and ±11.0 mV (ss_hot) from `tests/cases/offset_skew_*.patch` on copies, `cal` with `--schematic` | met (schematic): codes ±26 (ss_cold) and ±16 (ss_hot, across the 15↔16 step), offsets after ≤ 0.17 mV, done at 8.60 us; table in `docs/design-notes.md` |
-| V4 — equaliser step at ss_cold, decision bias | `cal` at ss_cold (`eq_step_mv`, 6 seeds); the half-unit cell measured against a unit at every corner (scratch deck, `docs/design-notes.md`) | met: d1 NMOS 4u → 16u and output PMOS 26u → 52u: eq_step 0.75–1.68 mV at ss_cold (CI run, extracted core; 2.8–5.3 mV before); the bias's cause was the half cell at 0.449 of a unit at ss_cold: now two unit source devices in series, 0.492–0.499 at every corner; every code at ss_cold the nearest one |
+| V3 — calibration over the whole trim range | `make cal-range` (outside CI): test offsets of about ±10.6 mV (ss_cold) and ±11.0 mV (ss_hot) from `tests/cases/offset_skew_*.patch` on copies, `cal` with `--schematic` | met (schematic): codes ±26 (ss_cold) and ±16 (ss_hot, across the 15↔16 step), offsets after ≤ 0.17 mV, done at 8.60 us; table in `doc/design-notes.md` |
+| V4 — equaliser step at ss_cold, decision bias | `cal` at ss_cold (`eq_step_mv`, 6 seeds); the half-unit cell measured against a unit at every corner (scratch deck, `doc/design-notes.md`) | met: d1 NMOS 4u → 16u and output PMOS 26u → 52u: eq_step 0.75–1.68 mV at ss_cold (CI run, extracted core; 2.8–5.3 mV before); the bias's cause was the half cell at 0.449 of a unit at ss_cold: now two unit source devices in series, 0.492–0.499 at every corner; every code at ss_cold the nearest one |
 | V5 — power read with the outputs railed | `power` now holds the amplifier at its linear operating point, in the specified unity-gain capacitive feedback as `step` has it (outputs near 0.62–0.64 V), at codes +31, −31 and 0 (three copies, each on its own supply) and prints the worst (`power_mw`) and each idle current | met: 0.738 mW at tt (615.1 uA at ±31, 613.1 uA at 0; CI run, extracted core) |
 | F1 — a bench probing a device by name | `headroom` probes nets only (tail, x1, x2, d1p, d1n, labelled in the layout) and takes each saturation voltage from a replica device in the bench, of the core device's size, biased from those nets; a test holds the replicas' lines equal to `spice/ota_core.sp` | met: 73.4 mV at ss_cold on the extracted core (CI run); replica and by-name readings agreed to 1e-10 on the schematic |
 | F3 — the non-dominant pole read with the input pole | `ac` reads p2 from V(outp−outn)/V(gp−gn) in the same run and prints the input network's pole `f_in_mhz` apart | met: f_in 164–180 MHz printed apart (extracted core); p2 200–294 MHz |

@@ -433,7 +433,7 @@ and fails the target.
 (sg13_lv_nmos/pmos, cap_cmim, rppd, rhigh), every wire a box computed from the devices'
 positions; `make layout` runs it in batch and `layout/fix_gds.py` then adds EXTBlock (111/0)
 over the rppd and rhigh bodies and nSD (7/0) over the rhigh ones, which Magic's GDS lacks.
-`make layout-png` draws docs/layout_ota_core.png (layout/plot_layout.py, KLayout). The device
+`make layout-png` draws doc/layout_ota_core.png (layout/plot_layout.py, KLayout). The device
 sizes are Tcl variables at the top of the script and must be kept equal to the schematic (LVS
 says so when they are not). With the core drawn, the six estimated wire loads (`Xcw_*`,
 cparasitic) left spice/ota_core.sp; the extracted wiring replaces them.
