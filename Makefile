@@ -7,6 +7,8 @@
 #   make plots    the PNG plots in doc/ (a calibration transient, the ac Bode plot)
 #   make crossings  each block's shortest bench at the ranges' crossings, outside CI
 #                 (sweeps/crossings.toml); table into doc/design-notes.md
+#   make flow     trim_sar through the kit's stock OpenROAD flow (flow/run.sh; CI runs it as
+#                 the command bench sar_flow); slack and routing violations
 #   make cal-range  calibration of +/-10.8 mV test offsets at ss_cold and ss_hot on patched
 #                 copies (tests/cases/offset_skew_*.patch), outside CI; table into doc/design-notes.md
 SHELL := /bin/bash
@@ -14,7 +16,7 @@ PYTHON ?= python3
 IVERILOG ?= iverilog
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl main test pytest signoff pending sizing plots clean crossings cal-range layout layout-png
+.PHONY: all rtl main test pytest signoff pending sizing plots clean crossings cal-range layout layout-png flow
 
 all: main
 
@@ -72,3 +74,7 @@ layout-png: layout
 
 clean:
 	rm -rf build
+
+# the logic through the stock OpenROAD flow, on its own (CI runs it inside `signoff run`)
+flow:
+	sh flow/run.sh

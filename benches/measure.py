@@ -394,6 +394,96 @@ def trim(d):
             "shift_neg_mv": sn * 1e3, "lsb_mv": (sp - sn) / 62 * 1e3}
 
 
+def interp_log(f, y, fx):
+    """y at frequency fx, interpolated linearly in log f; fx must lie inside f."""
+    if not f[0] <= fx <= f[-1]:
+        raise MeasureError(f"frequency {fx:g} outside the sweep {f[0]:g}..{f[-1]:g}")
+    for i in range(1, len(f)):
+        if f[i] >= fx:
+            w = (math.log10(fx) - math.log10(f[i - 1])) / (math.log10(f[i]) - math.log10(f[i - 1]))
+            return y[i - 1] + w * (y[i] - y[i - 1])
+    return y[-1]
+
+
+def model_ac(d, fraction=1.0 / 3.0, rs=1.0e3):
+    """The model's small-signal parameters from the `ac` bench's record (ac.dat), read where the
+    specified feedback (feedback factor near 1/3) crosses over, at `fraction` of the core's own
+    unity-gain frequency fu:
+      gbw   the dominant pole's gain-bandwidth product there, f |A(f)| of the core's own
+            transfer (above fu Rz's zero lifts |A|, so fu itself overstates it)
+      p2    the non-dominant pole, the -135 deg point of that transfer (as `ac` reads it)
+      cin   the capacitance per input behind the 1 kOhm source, Im(Y) / (2 pi f) with
+            Y = (1 - H) / (H rs) and H = V(gp-gn) / V(source) (imag, iph)
+    and gain_db, the gain at the lowest frequency."""
+    p = os.path.join(d, "ac.dat")
+    tab = read_table(p)
+    f = column(tab, "frequency", p)
+    cmag, cph = column(tab, "cmag", p), column(tab, "cph", p)
+    fu, fnd = nondominant_pole(f, cmag, cph)
+    fx = fu * fraction
+    gbw = fx * 10 ** interp_log(f, [math.log10(x) for x in cmag], fx)
+    h = 10 ** interp_log(f, [math.log10(x) for x in column(tab, "imag", p)], fx) \
+        * cmath.exp(1j * math.radians(interp_log(f, column(tab, "iph", p), fx)))
+    cin = ((1 - h) / (h * rs)).imag / (2 * math.pi * fx)
+    if cin <= 0:
+        raise MeasureError(f"model_ac: input capacitance {cin:g} F is not positive")
+    return {"gain_db": 20 * math.log10(column(tab, "hmag", p)[0]), "ugbw_core_mhz": fu / 1e6,
+            "gbw_mhz": gbw / 1e6, "p2_mhz": fnd / 1e6, "cin_ff": cin * 1e15}
+
+
+def slew(d, lo_frac=0.2, hi_frac=0.8, tail=100e-9):
+    """The model's slew rate and output swing, from the open-loop overdrive run (model/slew.sp,
+    slew.dat: time, vin, vout). Each source edge after the first swings the output from one
+    limit to the other: the slew rate is the mean slope between lo_frac and hi_frac of that
+    swing (V/us, the slower of the rising and falling swings is `slew_vpus`); the limits are the
+    output's plateaus before each edge, which must be flat over `tail` (or the record is too
+    short to tell)."""
+    p = os.path.join(d, "slew.dat")
+    tab = read_table(p)
+    t, vin, vout = (column(tab, n, p) for n in ("time", "vin", "vout"))
+    lo, hi = min(vin), max(vin)
+    if hi - lo <= 0:
+        raise MeasureError("slew: the input never steps")
+    edges = sorted(crossings(t, vin, (lo + hi) / 2, +1) + crossings(t, vin, (lo + hi) / 2, -1))
+    if len(edges) < 3:
+        raise MeasureError(f"slew: {len(edges)} input edge(s), three are needed")
+    plateaus = []
+    for k, te in enumerate(edges[1:], start=1):
+        tend = edges[k + 1] - 2e-9 if k + 1 < len(edges) else t[-1]
+        v0 = value_at(t, vout, te - 2e-9)
+        if abs(value_at(t, vout, te - 2e-9 - tail) - v0) > 1e-3 * abs(v0) + 1e-4:
+            raise MeasureError(f"slew: output not at its limit before the edge at {te:g} s")
+        vf = value_at(t, vout, tend)
+        if abs(value_at(t, vout, tend - tail) - vf) > 1e-3 * abs(vf) + 1e-4:
+            raise MeasureError(f"slew: output not at its limit at {tend:g} s")
+        plateaus.append((te, v0, vf))
+    rates = {}
+    for te, v0, vf in plateaus:
+        if abs(vf - v0) < 0.2:
+            raise MeasureError(f"slew: the output swings only {abs(vf - v0):.3g} V after {te:g} s")
+        direction = 1 if vf > v0 else -1
+        a = [x for x in crossings(t, vout, v0 + lo_frac * (vf - v0), direction) if x > te]
+        b = [x for x in crossings(t, vout, v0 + hi_frac * (vf - v0), direction) if x > te]
+        if not a or not b or b[0] <= a[0]:
+            raise MeasureError(f"slew: no clean swing after the edge at {te:g} s")
+        rates["rise" if direction > 0 else "fall"] = (hi_frac - lo_frac) * abs(vf - v0) / (b[0] - a[0])
+    if set(rates) != {"rise", "fall"}:
+        raise MeasureError("slew: a rising and a falling swing are both needed")
+    levels = [v for _, v0, vf in plateaus for v in (v0, vf)]
+    return {"slew_vpus": min(rates.values()) / 1e6, "slew_rise_vpus": rates["rise"] / 1e6,
+            "slew_fall_vpus": rates["fall"] / 1e6, "vod_max": max(levels), "vod_min": min(levels)}
+
+
+def settle_error(t_model, t_core):
+    """Worst relative difference (%) of the model's settling times from the core's, edge by
+    edge (lists in the same edge order)."""
+    if len(t_model) != len(t_core) or not t_core:
+        raise MeasureError("settle_error: the model and the core have different edges")
+    if min(t_core) <= 0:
+        raise MeasureError("settle_error: a core settling time is not positive")
+    return max(abs(a - b) / b for a, b in zip(t_model, t_core)) * 100.0
+
+
 def cal(d, window=200e-9, residue_delay=20e-9, guard=20e-9):
     """The whole calibration, from one transient.
 
@@ -450,7 +540,8 @@ def cal(d, window=200e-9, residue_delay=20e-9, guard=20e-9):
 
 BENCHES = {"ac": ac, "core_ac": core_ac, "loop": loop, "step": step, "cmstep": cmstep,
            "headroom": headroom, "startup": startup,
-           "power": power, "trim": trim, "cal": cal}
+           "power": power, "trim": trim, "cal": cal, "slew": slew,
+           "model_ac": model_ac}
 
 
 def main(argv):

@@ -529,3 +529,118 @@ def test_cal_without_done_fails(tmp_path):
     write(tmp_path, "cal.dat", cols)
     with pytest.raises(m.MeasureError):
         m.cal(str(tmp_path))
+
+
+# ---------------------------------------------------------------- model bench (model_ac, slew, settle_error)
+
+def model_ac_record(a0=1000.0, gbw=50e6, fp2=500e6, cin=0.8e-12, rs=1e3):
+    """Two-pole core A0 / ((1 + s/p1)(1 + s/p2)), p1 = gbw / a0, and an input network of rs
+    into cin; hmag/hph are the core through that network."""
+    f = logspace(0, 9.3, 60)
+    cols = {k: [] for k in ("frequency", "hmag", "hph", "cmag", "cph", "imag", "iph")}
+    p1 = gbw / a0
+    a = [a0 / ((1 + 1j * x / p1) * (1 + 1j * x / fp2)) for x in f]
+    h = [1 / (1 + 1j * 2 * math.pi * x * rs * cin) for x in f]
+    cols["frequency"] = f
+    cols["cmag"], cols["cph"] = [abs(z) for z in a], m.unwrap_deg(a)
+    cols["imag"], cols["iph"] = [abs(z) for z in h], m.unwrap_deg(h)
+    cols["hmag"] = [abs(x * y) for x, y in zip(a, h)]
+    cols["hph"] = [u + v for u, v in zip(cols["cph"], cols["iph"])]
+    return cols
+
+
+def test_model_ac_known_answer(tmp_path):
+    write(tmp_path, "ac.dat", model_ac_record())
+    r = m.model_ac(str(tmp_path))
+    assert r["gain_db"] == pytest.approx(60.0, abs=0.01)
+    # at fu / 3 (about 16.6 MHz) f |A| = gbw / sqrt(1 + (f / fp2)^2) = 49.97 MHz
+    assert r["gbw_mhz"] == pytest.approx(49.97, abs=0.1)
+    assert r["ugbw_core_mhz"] == pytest.approx(50 / math.sqrt(1.01), abs=0.2)
+    assert r["p2_mhz"] == pytest.approx(500, rel=0.02)
+    assert r["cin_ff"] == pytest.approx(800, rel=0.01)
+
+
+def test_model_ac_reads_gbw_below_the_zero(tmp_path):
+    # a zero at 3x the bandwidth lifts |A| near fu; the gbw read at fu / 3 stays near 50 MHz
+    # while the unity crossing moves out
+    cols = model_ac_record()
+    z = [1 + 1j * x / 150e6 for x in cols["frequency"]]
+    cols["cmag"] = [a * abs(w) for a, w in zip(cols["cmag"], z)]
+    write(tmp_path, "ac.dat", cols)
+    r = m.model_ac(str(tmp_path))
+    assert r["ugbw_core_mhz"] > 52
+    assert r["gbw_mhz"] == pytest.approx(50 * abs(1 + 1j * r["ugbw_core_mhz"] / 3 / 150), rel=0.02)
+
+
+def test_model_ac_missing_column_fails(tmp_path):
+    cols = model_ac_record()
+    del cols["imag"]
+    write(tmp_path, "ac.dat", cols)
+    with pytest.raises(m.MeasureError):
+        m.model_ac(str(tmp_path))
+
+
+def slew_record(rise, fall, top=1.0, bottom=-1.0, end=4.2e-6):
+    """Source edges at 0.3, 1.6 and 2.9 us (1 ns, -0.2 <-> +0.2 V); the output ramps from 0 at
+    `rise` V/s to top, then at `fall` V/s to bottom, then at `rise` back to top."""
+    dt = 1e-9
+    t = [i * dt for i in range(int(end / dt) + 1)]
+    vin, vout = [], []
+    for x in t:
+        if x < 0.3e-6:
+            vi, vo = -0.2, 0.0
+        elif x < 1.6e-6:
+            vi, vo = 0.2, min(top, rise * (x - 0.3e-6))
+        elif x < 2.9e-6:
+            vi, vo = -0.2, max(bottom, top - fall * (x - 1.6e-6))
+        else:
+            vi, vo = 0.2, min(top, bottom + rise * (x - 2.9e-6))
+        vin.append(vi)
+        vout.append(vo)
+    return {"time": t, "vin": vin, "vout": vout}
+
+
+@pytest.mark.parametrize("rise,fall", [(40e6, 30e6), (30e6, 40e6)])
+def test_slew_slower_of_both_swings(tmp_path, rise, fall):
+    write(tmp_path, "slew.dat", slew_record(rise, fall))
+    r = m.slew(str(tmp_path))
+    assert r["slew_vpus"] == pytest.approx(30.0, rel=0.01)
+    assert r["slew_rise_vpus"] == pytest.approx(rise / 1e6, rel=0.01)
+    assert r["slew_fall_vpus"] == pytest.approx(fall / 1e6, rel=0.01)
+    assert r["vod_max"] == pytest.approx(1.0, abs=1e-6)
+    assert r["vod_min"] == pytest.approx(-1.0, abs=1e-6)
+
+
+def test_slew_unequal_limits(tmp_path):
+    write(tmp_path, "slew.dat", slew_record(40e6, 40e6, top=0.9, bottom=-1.1))
+    r = m.slew(str(tmp_path))
+    assert r["vod_max"] == pytest.approx(0.9, abs=1e-6)
+    assert r["vod_min"] == pytest.approx(-1.1, abs=1e-6)
+
+
+def test_slew_output_not_at_its_limit_fails(tmp_path):
+    # 1.5 V/us: the output never reaches its limit within an edge's interval
+    write(tmp_path, "slew.dat", slew_record(1.5e6, 1.5e6))
+    with pytest.raises(m.MeasureError):
+        m.slew(str(tmp_path))
+
+
+def test_slew_missing_file_fails(tmp_path):
+    with pytest.raises(m.MeasureError):
+        m.slew(str(tmp_path))
+
+
+@pytest.mark.parametrize("tm,tc", [([50e-9, 60e-9], [55e-9, 50e-9]),
+                                   ([60e-9, 50e-9], [50e-9, 55e-9])])
+def test_settle_error_worst_edge(tm, tc):
+    # |50-55|/55 = 9.1%, |60-50|/50 = 20%: the worst edge, in either order
+    assert m.settle_error(tm, tc) == pytest.approx(20.0, abs=1e-9)
+
+
+def test_settle_error_model_slower_counts_too():
+    assert m.settle_error([66e-9], [60e-9]) == pytest.approx(10.0, abs=1e-9)
+
+
+def test_settle_error_mismatched_edges_fail():
+    with pytest.raises(m.MeasureError):
+        m.settle_error([50e-9], [50e-9, 60e-9])
