@@ -4,11 +4,15 @@
 #   make test     the measurement tests, every configuration in signoff/ through `signoff run`,
 #                 and the list of what is still open (signoff/pending)
 #   make sizing   gm/ID sweeps of sg13_lv behind the sizes in spice/ (doc/design-notes.md)
-#   make plots    the PNG plots in doc/ (a calibration transient, the ac Bode plot)
 #   make crossings  each block's shortest bench at the ranges' crossings, outside CI
 #                 (sweeps/crossings.toml); table into doc/design-notes.md
 #   make flow     trim_sar through the kit's stock OpenROAD flow (flow/run.sh; CI runs it as
 #                 the command bench sar_flow); slack and routing violations
+#   make sar      the calibration logic's Icarus benches (tb/run.sh: sar_tb, sar_reset; CI runs
+#                 them inside `signoff run`); fails unless both figures are zero
+#   make yield    the 500-draw calibration yield on the model at each corner (sweeps/yield.py),
+#                 outside CI; results into doc/yield.md and build/yield/yield.json
+#   make datasheet  the datasheet's tables and plots from CI's run folders (doc/datasheet.py)
 #   make cal-range  calibration of +/-10.8 mV test offsets at ss_cold and ss_hot on patched
 #                 copies (tests/cases/offset_skew_*.patch), outside CI; table into doc/design-notes.md
 SHELL := /bin/bash
@@ -16,7 +20,7 @@ PYTHON ?= python3
 IVERILOG ?= iverilog
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl main test pytest signoff pending sizing plots clean crossings cal-range layout layout-png flow
+.PHONY: all rtl main test pytest signoff pending sizing clean crossings cal-range layout layout-png flow sar yield datasheet
 
 all: main
 
@@ -47,8 +51,10 @@ pending:
 sizing:
 	$(PYTHON) sizing/gmid.py
 
-plots: rtl layout
-	$(PYTHON) doc/plots.py
+# after `make test` and `make yield`: tables between markers in README.md and doc/datasheet.md,
+# and the PNG plots in doc/, all from the run folders those leave in build/
+datasheet:
+	$(PYTHON) doc/datasheet.py
 
 # outside CI: 7 benches x 4 crossing corners, 3 runs at once, one ngspice thread each
 crossings: rtl layout
@@ -78,3 +84,14 @@ clean:
 # the logic through the stock OpenROAD flow, on its own (CI runs it inside `signoff run`)
 flow:
 	sh flow/run.sh
+
+# the calibration logic's Icarus benches; prints both figures, fails unless both are zero
+sar:
+	@set -e; for b in sar_tb sar_reset; do \
+	  out=$$(sh tb/run.sh $$b); echo "$$out"; \
+	  echo "$$out" | grep -Eq '^(failures|unknown_outputs) = 0$$'; \
+	done
+
+# outside CI: the 500-draw calibration yield on the model (runs the model bench first)
+yield:
+	$(PYTHON) sweeps/yield.py

@@ -5,7 +5,7 @@
 // from this instance's own seed; q holds until the next rise (the NOR latch after the
 // StrongARM stage holds it while the stage resets).
 //
-// Parameters, referred to the amplifier's differential output where the latch reads it:
+// Offset and noise are referred to the amplifier's differential output, where the latch reads it:
 //   voff    (input) the latch's input offset, V: one mismatch draw of sa_latch (`make yield`
 //           takes their spread from the latch's own mismatch runs)
 //   VN_RMS  the latch's input-referred noise per decision, V rms: an estimate from .noise of

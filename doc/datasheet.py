@@ -1,0 +1,423 @@
+#!/usr/bin/env python3
+"""Generator of the datasheet's tables and PNG plots (`make datasheet`), from the run folders
+that CI's `signoff run` leaves (build/signoff/pegged_ota/, build/signoff/ota_core/) and from
+`make yield` (build/yield/yield.json). It simulates nothing itself.
+
+Writes, each between its markers '<!-- generated: NAME -->' and '<!-- end: NAME -->':
+    README.md          results          every row: limit, worst figure, where, source, run
+    doc/datasheet.md   results          the same table
+                       corners          per corner: the core's figures, trim range and LSB
+                       model            the model's parameters per corner and its settling
+                       logic            the logic's bench, reset test and flow figures
+                       yield            the 500-draw calibration yield (make yield)
+and the plots
+    doc/ac_tt.png          open-loop Bode plot of the extracted core at tt (CI's `ac` run)
+    doc/step_tt.png        the 0.4 V step at tt: extracted core (CI's `step`) and model (`model`)
+    doc/cal_tt.png         the whole circuit calibrating at tt, seed 1 (CI's `cal`)
+    doc/yield_hist.png     offset after calibration over 500 model draws a corner (make yield)
+    doc/layout_ota_core.png  the drawn core (layout/plot_layout.py on build/layout/ota_core.gds)
+A run folder or figure that is missing stops it (run `make test` and `make yield` first).
+"""
+import csv
+import datetime
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import measure  # noqa: E402
+
+RUN = os.path.join(ROOT, "build", "signoff", "pegged_ota")
+CORE_RUN = os.path.join(ROOT, "build", "signoff", "ota_core")
+YIELD = os.path.join(ROOT, "build", "yield", "yield.json")
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+
+EXT = "extracted core; bias, DAC, switch, latch schematic"
+COSIM = EXT + "; trim_sar RTL co-simulated"
+# row -> (source, bench that printed it), in the specification's order, then the project's own
+ROWS = [
+    ("dc_gain", EXT, "ac"), ("ugbw", EXT, "ac"), ("pm_diff", EXT, "loop"), ("pm_cm", EXT, "loop"),
+    ("offset_cal", COSIM, "cal"), ("done_time", COSIM, "cal"), ("settling", EXT, "step"),
+    ("power", EXT, "power"), ("trim_range", EXT, "trim"), ("headroom", EXT, "headroom"),
+    ("function_tt", COSIM, "cal"), ("function", COSIM, "cal"), ("startup", EXT, "startup"),
+    ("model_settling", "model against the extracted core (same corner)", "model"),
+    ("sar_bench", "trim_sar RTL around the model, Icarus", "sar_tb"),
+    ("sar_reset", "trim_sar RTL, Icarus", "sar_reset"),
+    ("sar_setup_slack", "trim_sar after the stock flow, routed, extracted parasitics", "sar_flow"),
+    ("sar_hold_slack", "trim_sar after the stock flow, routed, extracted parasitics", "sar_flow"),
+    ("sar_route", "trim_sar after the stock flow, routed", "sar_flow"),
+    ("offset_cal_stretch", COSIM, "cal"), ("offset_before", COSIM, "cal"),
+    ("nondominant_pole", EXT, "ac"), ("cm_settle", EXT, "cmstep"),
+]
+
+
+class DataError(Exception):
+    pass
+
+
+def need(path):
+    if not os.path.exists(path):
+        raise DataError(f"missing {os.path.relpath(path, ROOT)} (run `make test` and `make yield` first)")
+    return path
+
+
+def tree():
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                          text=True).stdout.strip() or "unknown"
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                           capture_output=True, text=True).stdout.strip()
+    return head + (" with uncommitted changes" if dirty else "")
+
+
+def limits():
+    """Row -> (min, max, unit, stretch) from the locked limits and the project's own rows."""
+    import tomllib
+    out = {}
+    for path in ("signoff/pegged_ota.limits.toml", "signoff/pegged_ota.toml"):
+        with open(os.path.join(ROOT, path), "rb") as f:
+            for s in tomllib.load(f).get("spec", []):
+                out[s["name"]] = (s.get("min"), s.get("max"), s.get("unit", ""), s.get("stretch", False))
+    return out
+
+
+def values(run):
+    """Row -> [(where, value, unit)] from a run's spec/values.csv."""
+    rows = {}
+    with open(need(os.path.join(run, "spec", "values.csv"))) as f:
+        for r in csv.DictReader(f):
+            rows.setdefault(r["row"], []).append((r["where"], float(r["value"]), r["unit"]))
+    return rows
+
+
+def fmt(x):
+    if x == 0 or 0.01 <= abs(x) < 1e5:
+        return f"{x:.4g}" if abs(x) < 100 else f"{x:.1f}"
+    return f"{x:.3g}"
+
+
+def worst(vals, lo, hi):
+    if hi is not None and lo is None:
+        return max(vals, key=lambda v: v[1])
+    if lo is not None and hi is None:
+        return min(vals, key=lambda v: v[1])
+    return max(vals, key=lambda v: v[1])
+
+
+def results_table(vals, core_vals, lim, report):
+    stamp = f"CI `signoff run signoff/pegged_ota.toml` (build/signoff/pegged_ota/spec/values.csv)"
+    out = ["| row | limit | worst figure | where | met | source | run |", "|---|---|---|---|---|---|---|"]
+    for name, source, bench in ROWS:
+        lo, hi, unit, stretch = lim[name]
+        limit = " and ".join(x for x in ((f"≥ {lo:g}" if lo is not None else ""),
+                                          (f"≤ {hi:g}" if hi is not None else "")) if x) or "reported"
+        if stretch:
+            limit += " (stretch)"
+        if name not in vals:
+            raise DataError(f"row {name} has no value in the CI run")
+        where, v, u = worst(vals[name], lo, hi)
+        ok = all((lo is None or x >= lo) and (hi is None or x <= hi) for _, x, _ in vals[name])
+        met = "yes" if ok else ("no (stretch)" if stretch else "**no**")
+        if lo is None and hi is None:
+            met = "—"
+        out.append(f"| {name} | {limit} {unit} | {fmt(v)} {u} | {where} | {met} | {source} | "
+                   f"`{bench}`, {len(vals[name])} runs |")
+    lo, hi, unit, _ = lim_core = core_limits()
+    where, v, u = worst(core_vals["core_ugbw"], lo, hi)
+    out.append(f"| core_ugbw (ota_core.toml) | ≥ {lo:g} {unit} | {fmt(v)} {u} | {where} | "
+               f"{'yes' if v >= lo else '**no**'} | extracted core alone | `core_ac`, "
+               f"{len(core_vals['core_ugbw'])} runs |")
+    out.append("")
+    out.append(f"Run: {stamp} and `signoff run signoff/ota_core.toml`, as `make test` runs them, "
+               f"on the tree {tree()}; verdicts: pegged_ota {report['verdict']}, ota_core "
+               f"{core_report()['verdict']}. Faults: " + "; ".join(fault_lines()) + ".")
+    return "\n".join(out)
+
+
+def core_limits():
+    import tomllib
+    with open(os.path.join(ROOT, "signoff/ota_core.limits.toml"), "rb") as f:
+        for s in tomllib.load(f).get("spec", []):
+            if s["name"] == "core_ugbw":
+                return s.get("min"), s.get("max"), s.get("unit", ""), False
+    raise DataError("no core_ugbw row in signoff/ota_core.limits.toml")
+
+
+def core_report():
+    with open(need(os.path.join(CORE_RUN, "report.json"))) as f:
+        return json.load(f)
+
+
+def fault_lines():
+    out = []
+    for path in (RUN, CORE_RUN):
+        with open(need(os.path.join(path, "report.json"))) as f:
+            rep = json.load(f)
+        for it in rep["checks"]["faults"]["items"]:
+            out.append(f"{it['name']} {it['status']} ({it['text']})")
+    return out
+
+
+def post_figures(path):
+    figs = {}
+    for line in open(need(path)):
+        m = re.match(r"^(\w+) = (\S+)$", line.strip())
+        if m:
+            figs[m.group(1)] = float(m.group(2))
+    return figs
+
+
+def corners_table():
+    out = ["| corner | gain dB | UGB MHz | PM diff deg | PM CM deg | settling ns | trim range mV | "
+           "LSB mV | shift +31 mV | shift −31 mV |", "|---|---|---|---|---|---|---|---|---|---|"]
+    for c in CORNERS:
+        ac = post_figures(os.path.join(RUN, "spec", "ac", c, "post.log"))
+        lp = post_figures(os.path.join(RUN, "spec", "loop", c, "post.log"))
+        st = post_figures(os.path.join(RUN, "spec", "step", c, "post.log"))
+        tr = post_figures(os.path.join(RUN, "spec", "trim", c, "post.log"))
+        out.append(f"| {c} | {ac['gain_db']:.2f} | {ac['ugbw_mhz']:.2f} | {lp['pm_diff_deg']:.1f} | "
+                   f"{lp['pm_cm_deg']:.1f} | {st['t_settle_ns']:.1f} | {tr['range_mv']:.3f} | "
+                   f"{tr['lsb_mv']:.4f} | {tr['shift_pos_mv']:+.3f} | {tr['shift_neg_mv']:+.3f} |")
+    out.append("")
+    out.append("Corners: tt 1.2 V 27 C; ss_cold 1.08 V −40 C; ss_hot 1.08 V 125 C; ff_cold 1.32 V "
+               "−40 C; ff_hot 1.32 V 125 C. Extracted core, other blocks schematic; CI's `ac`, "
+               "`loop`, `step` and `trim` runs (build/signoff/pegged_ota/spec/BENCH/CORNER/post.log).")
+    return "\n".join(out)
+
+
+def model_figures(c):
+    """The model bench's printed figures at a corner (its command.log)."""
+    return post_figures(os.path.join(RUN, "spec", "model", c, "command.log"))
+
+
+def model_table():
+    out = ["| corner | A0 dB | GBW MHz | p2 MHz | Cin fF | slew V/us | swing V | LSB mV (+/−) | "
+           "core settling ns | model settling ns | error % |",
+           "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for c in CORNERS:
+        f = model_figures(c)
+        out.append(f"| {c} | {f['a0_db']:.2f} | {f['gbw_mhz']:.2f} | {f['fp2_mhz']:.0f} | "
+                   f"{f['cin_ff']:.0f} | {f['sr_vpus']:.1f} | {f['vod_min_v']:+.2f} … {f['vod_max_v']:+.2f} | "
+                   f"{f['lsb_p_mv']:.4f} / {f['lsb_n_mv']:.4f} | {f['t_settle_core_ns']:.1f} | "
+                   f"{f['t_settle_model_ns']:.1f} | {f['settle_err_pct']:.1f} |")
+    out.append("")
+    out.append("Parameters read at each corner by the `model` bench (model/model_bench.py) from its "
+               "own runs of the blocks (extracted core, schematic bias, DAC, switch, latch), as the "
+               "CI run left them in build/signoff/pegged_ota/spec/model/CORNER/.")
+    return "\n".join(out)
+
+
+def logic_table(vals):
+    out = ["| figure | value | run |", "|---|---|---|"]
+    for row, label in (("sar_bench", "sar_tb failures"), ("sar_reset", "sar_reset unknown outputs"),
+                       ("sar_setup_slack", "worst setup slack, slow and fast, 5% derate"),
+                       ("sar_hold_slack", "worst hold slack, slow and fast, 5% derate"),
+                       ("sar_route", "routing violations (DRC and antenna)")):
+        if row not in vals:
+            raise DataError(f"row {row} has no value in the CI run")
+        where, v, u = vals[row][0]
+        out.append(f"| {label} | {fmt(v)} {u} | CI `{ROWS_BENCH[row]}` |")
+    return "\n".join(out)
+
+
+ROWS_BENCH = {name: bench for name, _, bench in ROWS}
+
+
+def yield_table():
+    with open(need(YIELD)) as f:
+        y = json.load(f)
+    out = ["| corner | spread | draws | ≤ 0.6 mV | ≤ 0.3 mV | worst offset after, mV | its raw offset, mV | code |",
+           "|---|---|---|---|---|---|---|---|"]
+    for r in y["results"]:
+        out.append(f"| {r['corner']} | {r['spread']} | {r['draws']} | {r['yield_0p6_pct']:.1f}% | "
+                   f"{r['yield_0p3_pct']:.1f}% | {r['worst']['offset_after_mv']:.3f} | "
+                   f"{r['worst']['vos_mv']:+.3f} | {r['worst']['code']:+d} |")
+    out.append("")
+    out.append(f"From `make yield` (sweeps/yield.py), build/yield/yield.json of {y.get('date', '?')} on "
+               f"the tree {y.get('tree', '?')}; the full record with the code histograms and the "
+               f"sources of every spread is doc/yield.md.")
+    return "\n".join(out)
+
+
+def splice(path, name, text):
+    full = os.path.join(ROOT, path)
+    s = open(full).read()
+    a, b = f"<!-- generated: {name} -->", f"<!-- end: {name} -->"
+    if a not in s or b not in s:
+        raise DataError(f"{path} has no markers for {name}")
+    head, rest = s.split(a, 1)
+    _, tail = rest.split(b, 1)
+    note = f"<!-- by doc/datasheet.py on {datetime.date.today()}; edit the generator, not this table -->"
+    with open(full, "w") as f:
+        f.write(head + a + "\n" + note + "\n" + text.rstrip() + "\n" + b + tail)
+
+
+# ---------------------------------------------------------------- plots
+
+def ac_plot():
+    d = os.path.join(RUN, "spec", "ac", "tt")
+    tab = measure.read_table(need(os.path.join(d, "ac.dat")))
+    figs = measure.ac(d)
+    f = tab["frequency"]
+    fig, ax = plt.subplots(2, 1, figsize=(7, 5), sharex=True)
+    for mag, ph, lab in ((tab["hmag"], tab["hph"], "source to outputs (the rows)"),
+                         (tab["cmag"], tab["cph"], "core's own, gates to outputs")):
+        ax[0].semilogx(f, [20 * math.log10(max(m, 1e-12)) for m in mag], label=lab)
+        ax[1].semilogx(f, ph, label=lab)
+    ax[0].axhline(0, color="k", lw=0.5)
+    ax[0].set_ylabel("gain [dB]")
+    ax[0].legend(fontsize=7)
+    ax[1].axhline(-135, color="k", lw=0.5, ls=":")
+    ax[1].axvline(figs["p2_mhz"] * 1e6, color="C1", lw=0.8, ls="--")
+    ax[1].axvline(figs["ugbw_core_mhz"] * 1e6, color="C1", lw=0.8, ls=":")
+    ax[1].set_ylabel("phase [deg]")
+    ax[1].set_xlabel("frequency [Hz]")
+    ax[1].set_ylim(-270, 10)
+    fig.suptitle(f"ac, tt, extracted core (CI run): {figs['gain_db']:.1f} dB, unity gain at "
+                 f"{figs['ugbw_mhz']:.1f} MHz, 1 pF per output; non-dominant pole "
+                 f"{figs['p2_mhz']:.0f} MHz = {figs['p2_ratio']:.2f} x the core's UGB", fontsize=8)
+    fig.tight_layout()
+    fig.savefig(os.path.join(ROOT, "doc", "ac_tt.png"), dpi=80)
+    plt.close(fig)
+
+
+def step_plot():
+    core = measure.read_table(need(os.path.join(RUN, "spec", "step", "tt", "step.dat")))
+    model = measure.read_table(need(os.path.join(RUN, "spec", "model", "tt", "model_step.dat")))
+    f = model_figures("tt")
+    fig, ax = plt.subplots(1, 2, figsize=(9, 3.6))
+    for tab, lab in ((core, "extracted core (CI `step`)"), (model, "model (CI `model`)")):
+        t = [x * 1e9 for x in tab["time"]]
+        ax[0].plot(t, tab["vout"], label=lab, lw=1)
+        vf = measure.value_at(tab["time"], tab["vout"], 440e-9)
+        sel = [i for i, x in enumerate(t) if 40 <= x <= 200]
+        ax[1].plot([t[i] for i in sel], [(tab["vout"][i] - vf) * 1e3 for i in sel], label=lab, lw=1)
+    ax[0].plot([x * 1e9 for x in core["time"]], core["vin"], "k:", lw=0.8, label="source")
+    ax[0].set_xlabel("time [ns]")
+    ax[0].set_ylabel("outp-outn [V]")
+    ax[0].legend(fontsize=7)
+    for s in (-1, 1):
+        ax[1].axhline(s * 0.4, color="k", lw=0.5, ls="--")
+    ax[1].set_ylim(-2, 2)
+    ax[1].set_xlabel("time [ns]")
+    ax[1].set_ylabel("error from final value [mV]; 0.1% band dashed")
+    fig.suptitle(f"0.4 V differential step, unity-gain capacitive feedback, tt: 0.1% settling "
+                 f"{f['t_settle_core_ns']:.1f} ns (core), {f['t_settle_model_ns']:.1f} ns (model), "
+                 f"error {f['settle_err_pct']:.1f}%", fontsize=8)
+    fig.tight_layout()
+    fig.savefig(os.path.join(ROOT, "doc", "step_tt.png"), dpi=80)
+    plt.close(fig)
+
+
+def cal_plot():
+    d = os.path.join(RUN, "spec", "cal", "tt_sample_1")
+    tab = measure.read_table(need(os.path.join(d, "cal.dat")))
+    figs = measure.cal(d)
+    t = [x * 1e6 for x in tab["time"]]
+    code = []
+    for i in range(len(t)):
+        mag = sum((1 if tab[f"t{k}"][i] > 0.6 else 0) << k for k in range(5))
+        code.append(mag if tab["t5"][i] > 0.6 else -mag)
+    fig = plt.figure(figsize=(9, 7.5))
+    gs = fig.add_gridspec(4, 2, height_ratios=[1, 1.2, 1, 1.4])
+    a0 = fig.add_subplot(gs[0, :])
+    a0.plot(t, tab["pg"], label="pg")
+    a0.plot(t, tab["eqg"], label="eq", lw=0.8)
+    a0.plot(t, tab["done"], label="done")
+    a0.plot(t, tab["loopc"], "--", label="bench loop closed", lw=0.8)
+    a0.set_ylabel("V")
+    a0.legend(loc="upper left", fontsize=7, ncol=4)
+    a1 = fig.add_subplot(gs[1, :], sharex=a0)
+    a1.plot(t, tab["vod"], lw=0.8)
+    a1.set_ylabel("outp-outn [V]")
+    a2 = fig.add_subplot(gs[2, :], sharex=a0)
+    a2.step(t, code, where="post", color="C2")
+    a2.set_ylabel("trim code")
+    a2.set_xlabel("time [us]")
+    rel = [x * 1e6 for x in measure.crossings(tab["time"], tab["eqg"], 0.6, -1)]
+    lo, hi = rel[0] - 0.35, rel[0] + 0.85
+    sel = [i for i, x in enumerate(t) if lo <= x <= hi]
+    a3 = fig.add_subplot(gs[3, 0])
+    a3.plot([t[i] for i in sel], [tab["eqg"][i] for i in sel], label="eq", color="C1")
+    a3.plot([t[i] for i in sel], [tab["lclkg"][i] for i in sel], label="lclk", color="C4")
+    a3.set_ylabel("V")
+    a3.set_xlabel("time [us], sign decision")
+    a3.legend(fontsize=7)
+    a4 = fig.add_subplot(gs[3, 1])
+    a4.plot([t[i] for i in sel], [tab["vod"][i] * 1e3 for i in sel])
+    a4.set_ylabel("outp-outn [mV]")
+    a4.set_xlabel("time [us], sign decision")
+    fig.suptitle(f"cal, tt, seed 1, extracted core (CI run): offset {figs['offset_before_mv']:.2f} mV "
+                 f"before, {figs['offset_after_mv']:.3f} mV after, done {figs['t_done_us']:.2f} us "
+                 f"after pg", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(os.path.join(ROOT, "doc", "cal_tt.png"), dpi=70)
+    plt.close(fig)
+
+
+def yield_plot():
+    with open(need(YIELD)) as f:
+        y = json.load(f)
+    spreads = sorted({r["spread"] for r in y["results"]})
+    fig, ax = plt.subplots(1, len(spreads), figsize=(4.5 * len(spreads), 3.4), squeeze=False)
+    for k, sp in enumerate(spreads):
+        a = ax[0][k]
+        for r in y["results"]:
+            if r["spread"] != sp:
+                continue
+            a.hist(r["offsets_after_mv"], bins=[i * 0.025 for i in range(29)], histtype="step",
+                   label=f"{r['corner']} ({r['yield_0p3_pct']:.0f}% ≤ 0.3 mV)")
+        a.axvline(0.6, color="k", lw=0.8)
+        a.axvline(0.3, color="k", lw=0.8, ls=":")
+        a.set_xlabel("|offset after calibration| [mV], model")
+        a.set_ylabel("draws of 500")
+        a.set_title(f"raw offsets: {sp}", fontsize=8)
+        a.legend(fontsize=6)
+    fig.suptitle("calibration yield on the model with trim_sar (make yield)", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(os.path.join(ROOT, "doc", "yield_hist.png"), dpi=80)
+    plt.close(fig)
+
+
+def layout_plot():
+    gds = need(os.path.join(ROOT, "build", "layout", "ota_core.gds"))
+    py = os.environ.get("PYTHON_EXE", "python3")
+    subprocess.run([py, os.path.join(ROOT, "layout", "plot_layout.py"), gds,
+                    os.path.join(ROOT, "doc", "layout_ota_core.png")], check=True)
+
+
+def main():
+    with open(need(os.path.join(RUN, "report.json"))) as f:
+        report = json.load(f)
+    vals = values(RUN)
+    core_vals = values(CORE_RUN)
+    lim = limits()
+    table = results_table(vals, core_vals, lim, report)
+    splice("README.md", "results", table)
+    splice("doc/datasheet.md", "results", table)
+    splice("doc/datasheet.md", "corners", corners_table())
+    splice("doc/datasheet.md", "model", model_table())
+    splice("doc/datasheet.md", "logic", logic_table(vals))
+    splice("doc/datasheet.md", "yield", yield_table())
+    ac_plot()
+    step_plot()
+    cal_plot()
+    yield_plot()
+    layout_plot()
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (DataError, measure.MeasureError, KeyError) as e:
+        print(f"doc/datasheet.py: {e}", file=sys.stderr)
+        sys.exit(1)
