@@ -32,6 +32,8 @@ would have thrown the trim away and returned the raw offset until the next calib
 Fix: in ``rtl/trim_sar.sv`` pg low resets the synchroniser, the sequencer and the control
 outputs (``done``, ``cal``, ``eq``, ``lclk``) but not the code; the code is cleared on the
 synchronised pg rise that starts the next calibration. Before the very first power-good the code
-is unknown (random in silicon). The logic's own bench (``sar_tb``), with a pg fall after done,
-and the reset test (``sar_reset``), which must check for unknown code bits only after the
-synchronised pg rise, are not built yet; both stand in ``signoff/pending`` with this rule.
+is unknown (random in silicon). The logic's own bench (``tb/sar_tb.sv``, row ``sar_bench``)
+drops pg after done at both clock phases and holds it low while the raw offset moves: every
+trim bit must hold until the synchronised pg rise, read zero there, and a new calibration must
+end at the new nearest code. The reset test (``tb/sar_reset.sv``, row ``sar_reset``) fails on
+any unknown output and checks the code from the synchronised pg rise on.

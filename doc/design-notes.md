@@ -707,3 +707,92 @@ benches, other corners of `cal`, mismatch of the half cell alone.
   +/-0.01 at ss_cold: a chain on one gate acts as one device whose threshold varies along the
   channel, and source-cascode-source-cascode is not the unit's profile stretched twice. Fix:
   both cascodes at the drain end (source, source, cascode, cascode), the unit's profile.
+
+## Stage 3: the model and its bench
+
+**The model** (`model/pegged_ota_model.sv`) is two real states: v1, the dominant pole with a
+tanh-saturated drive (slope 2 pi GBW, limit the slew rate), and vo, one non-dominant pole;
+swing clamps; eq zeroes both; cal shorts the input and turns on the half-unit cell; the trim
+input shifts the offset by code x LSB (separate LSBs for the two signs, as the trim run reads
+them). The `model` bench (`model/model_bench.py`, a command bench at every corner) runs the
+`ac`, `trim` and `step` benches' own decks and `model/slew.sp` behind the corner's header and
+netlist (extracted core, schematic bias, DAC, switch, latch; F5: its `cell` lists all five), takes
+the parameters from them, runs `model/step_tb.sv` in Icarus (the same step, the feedback network
+written in charge: CI, CF and the measured input capacitance per side) and compares 0.1%
+settling edge by edge.
+
+Results, `signoff sim signoff/pegged_ota.toml model` (all five corners, extracted core, 13:30):
+settle_err_pct 8.24 (tt), 7.56 (ss_cold), 2.79 (ss_hot), 12.33 (ff_cold), 4.11 (ff_hot); the
+model is faster at every corner (core 44.4-89.5 ns, model 38.9-87.0 ns). CI's figures are in
+doc/datasheet.md.
+
+**Design failures, cause and fix.**
+- First cut: 22.4% at tt (model 47.6 ns, core 61.3 ns). The model's UGB was the unity crossing of
+  the core's own transfer (61.6 MHz at tt), but above about 30 MHz Rz's zero lifts |A|: f |A| is
+  55.7 MHz at 1 MHz and 55.9 at 10 MHz, 59.5 at 50 MHz. The specified feedback (factor about 1/3
+  with the 0.96 pF per input behind the source) crosses near 19 MHz (`loop`: fc_diff 19.15 MHz),
+  where the model's |A| was 13% high. Fix: the parameter is the gain-bandwidth product, read as
+  f |A(f)| at a third of the unity crossing (`measure.py model_ac`, tested); the input
+  capacitance read at the same frequency from the input network's own transfer (0.96 pF at tt;
+  1 / (2 pi 1 kOhm f_in) gave 0.93); the drive saturates as tanh rather than at a hard clamp
+  (the pair's own law; the core's 0.4 V step puts 0.14 V on the gates, past its linear range).
+  8.2% at tt, 12.3% at ff_cold. What is left: the model's p2 (the core's -135 deg point, 200-294
+  MHz) speeds the closed loop by about (1 + fc/p2), where the core's zero cancels its pole.
+- The slew run first reused the `ac` bench's 1 GH / 1 F servo in a transient: ngspice stopped
+  at its first time point ('Timestep too small', node gn). Fix: the `cal` bench's way, a bench
+  loop through the 1 kOhm resistors that opens at 0.2 us, then a +-0.2 V source steers the pair
+  fully (model/slew.sp).
+- Slew read as the output's steepest slope in the 0.4 V step would have been 56 V/us at tt, the
+  feedthrough of the source edge through the feedback caps, not a slew limit. Fix: a run of its
+  own, rail to rail open loop, the mean slope over 20-80% of each swing, the slower of rise and
+  fall (38.5 V/us at tt).
+- `table` is a Verilog keyword (UDP tables): a variable of that name broke Icarus's parse of
+  step_tb with 28 unrelated-looking errors. Fix: renamed.
+
+**The circuit fault of F2** (`tests/faults/dac_diode_extra_cell.patch`, one unit cell more in
+the DAC's diode). On a copy of the tree with the patch (`signoff sim signoff/pegged_ota.toml trim`
+and `... model --corner ff_cold`, extracted core, 13:31-13:32): trim_range 14.40 / 11.35 / 19.48 /
+11.34 / 19.18 mV (tt / ss_cold / ss_hot / ff_cold / ff_hot; 15.76 / 12.42 / 21.31 / 12.42 / 20.99
+without), so `trim_range` fails at both cold corners; the model's LSB at ff_cold 0.3660 mV
+(0.4006 without), and its settle_err_pct unchanged at 12.33%: the model follows the faulty
+circuit, as the review expected, and only the row catches it.
+
+## Stage 3: the calibration logic's bench, reset test and flow
+
+**sar_tb** (`tb/sar_tb.sv`): trim_sar around the model (DT 1 ns) and the latch's behaviour
+(`model/sa_latch_model.sv`) with a 2 mV offset: 407 calibrations (raw offsets near every code
+from -34 to +34 LSB and beyond the range, every half-LSB boundary at +-(e_dec + 5 uV), clock
+duty 40/50/60%, pg falls after done with the raw offset moved while pg is low (S2), pg dropped
+at every clk rise of a calibration at both phases, 60 ns pg glitches), 58,988 checks. The
+decision's own error e_dec = 1.05 |voff| / G, G = 2 pi GBW (T - 1/p2)(1 - exp(-p1 T))/(p1 T)
+= 119.9 for the bench's parameters: 17.5 uV at 2 mV latch offset (a bisection of the flip points
+found 16.67 uV at every boundary tried). `sh tb/run.sh sar_tb`: failures = 0. **sar_reset**
+(`tb/sar_reset.sv`): 15,088 samples of every output at every clock edge and output change, 62
+calibrations, 58 pg drops, cmp unknown except while read: unknown_outputs = 0. Seven mutants of
+trim_sar (scratch) were each caught by one or the other; the planted one is
+`tests/faults/sar_magnitude_wrong_compare.patch` (t3 kept on the wrong comparison): 399 failures.
+
+**Flow** (`flow/run.sh`, ORFS ihp-sg13g2, CORNERS slow fast, derate 0.95/1.05, HOLD_SLACK_MARGIN
+0.1 ns): 19 flops and 61 gates (1,560 um^2 after synthesis) in a 95.5 x 98.3 um die, about 50 s
+on 2 cores. A 400 ns clock with a 50% waveform times every half-cycle path over 200 ns (the
+shortest half period at 40-60% duty) and every full-cycle path over 400 ns. cmp arrives at most
+20 ns after the falling edge; pg is asynchronous: its release is bounded at 20 ns to every reset
+pin and its removal cut (the reasons are in flow/constraint.sdc). First run (`sh flow/run.sh`):
+setup slack 18.75 ns (the pg bound; the worst clocked path, cmp to trim over a half cycle at
+slow, 178.75 ns), hold slack 0.115 ns (an output at fast), 0 routing and antenna violations.
+
+**Failures and traps, cause and fix.**
+- Core area off the site grid: the floorplan moved it (IFP-0028). Fix: core corners on the
+  0.48 x 3.78 um grid.
+- `sta::worst_slack_corner` does not exist in this OpenROAD (26Q2, corners are "scenes"). Fix:
+  `sta::worst_slack -corner C -max|-min`.
+- pg_s1 -> pg_s2 had 0.086 ns of hold slack before repair, under the 0.1 ns margin: the
+  post-CTS repair added one hold buffer.
+- Reset race at time 0 in the benches: `logic pg = 1'b0` gives no negative edge, so the async
+  reset never fires and the controls stay unknown while the clock is stopped. Fix: the benches
+  drive pg from x to 0 (`initial pg <= 1'b0`).
+- A check at pg's fall ran before the monitor that arms the hold check in the same time step
+  (11 false failures). Fix: the bench reads its monitors 1 ps after the fall.
+- Noted, not a fault: eq rises as lclk falls on the same clock rise; only the two flops'
+  clock-to-output skew and the AND gates separate them. Harmless (the latch decided 250 ns
+  earlier and its SR stage holds q), but "never high together" is a skew margin in silicon.

@@ -2,8 +2,8 @@
 
 Each finding of the plan's design review (R1–R7), of the second review of the plan (S1, S2;
 `doc/design_review.rst`), of the stage-1 review (V1–V5) and of the second round of the plan's
-review for stages 2 and 3 (F1, F3, F4; F2 and F5 belong to the model and stand with it in
-`signoff/pending`), with the test or run that covers it here and its status. "CI run" is
+review for stages 2 and 3 (F1–F5), and the planted faults, with the test or run that covers it
+here and its status. "CI run" is
 `signoff run signoff/pegged_ota.toml` as `make test` runs it (here: `.ci/run` on a clean clone
 of this stage's tree, 7 min 4 s in all on 8 cores); in it the OTA core is its **extracted** layout (capacitance only) and the
 other blocks are schematics with estimated wire loads (signoff's table calls such rows "met on
@@ -16,17 +16,20 @@ mismatch samples that the row names.
 | R2 — no CM loop break outside the core | `ota_core` has pins `cms` and `cmi`, joined in `pegged_ota` and every bench but `loop`, where Tian's probe sits between them; `loop` prints `pm_cm_deg` and the CM crossover `fc_cm_mhz`; both are labelled pins of the drawn core | met, extracted core: pm_cm ≥ 59.0 deg (ff_hot), CM crossover 5.0–9.9 MHz |
 | R3 — bandwidth target set at tt | `ac` and `loop` at all five corners; the non-dominant pole from the core's own transfer (`ac.p2_ratio`, row `nondominant_pole`, V1) | met, extracted core: UGB 37.47 MHz at ss_hot, 80.1 MHz at ff_cold; p2 ≥ 3.15× the core's UGB (ff_cold); pm_diff ≥ 87.7 deg |
 | R4 — trim LSB follows kT/q | `trim` at all corners prints range and LSB; `cal` over 6 seeds at every corner (`offset_cal`) | met: range ≥ 12.415 mV (ss_cold), LSB 0.688 mV at ss_hot (half 0.344 mV); offset after calibration ≤ 0.332 mV over 30 draws (CI run, extracted core); the 0.3 mV stretch missed in 2 of 30, as the plan expected (`signoff/pending`) |
-| R5 — two cycles a decision | `cal.t_done_us` at every corner (`done_time`), cycle-counted schedule in `rtl/trim_sar.sv`; the logic's bench at 40/50/60% duty (`sar_tb`) is not built yet | met: 8.60 us at every corner and seed; `sar_tb` pending |
+| R5 — two cycles a decision | `cal.t_done_us` at every corner (`done_time`), cycle-counted schedule in `rtl/trim_sar.sv`; the logic's bench `sar_tb` (row `sar_bench`) at 40, 50 and 60% clock duty checks done within 12 us of pg in every calibration | met: 8.60 us at every corner and seed (transistors); at most 8.99 us over 407 calibrations of `sar_tb` (RTL) |
 | R6 — equaliser strength, mid-rail dead band | `cal` prints the output difference as each eq opens (`eq_step_mv`, budget ≤ 3 mV) and 20 ns later (`eq_out20_mv`); `cal` runs at ss_cold in CI and at the slow-cold crossing (`make crossings`) | met: eq_step 0.75–1.68 mV at ss_cold, ≤ 0.87 mV elsewhere (CI run, extracted core) after the d1 and output equalisers were strengthened (V4); 0.51 mV at most over the crossings (`make crossings`, extracted core) |
 | R7 — DC gain allowance at the hot corners | `ac` at all five corners; gm/ID and gm/gds sweeps of sg13_lv at 27 and 125 C (`make sizing`, `sizing/gmid.py`), cited in `doc/design-notes.md` | met: 62.61 dB at ss_hot, 66.8 dB at ff_hot (extracted core); below the plan's 64 dB hot target since V1 shortened M6 and the pair's top devices, 2.6 dB above the row |
 | S1 — a live input during calibration | `cal_switch` opens the gates from the pins and ties them to vcm while cal; the `cal` bench keeps a 10 mV peak, 100 kHz differential source live through 1 kOhm per side during calibration, so the decisions meet both signs | met: offset after calibration ≤ 0.342 mV at every corner with the source live |
-| S2 — code held through a pg drop | `rtl/trim_sar.sv`: pg low resets sequencer and controls, not the code, which is cleared at the synchronised pg rise; the logic's bench with a pg fall after done (`sar_tb`) and the reset test (`sar_reset`) are not built yet | logic changed; its tests pending (`signoff/pending`) |
+| S2 — code held through a pg drop | `rtl/trim_sar.sv`: pg low resets sequencer and controls, not the code, which is cleared at the synchronised pg rise. Row `sar_bench` (`tb/sar_tb.sv`): pg falls after done at both clock phases and each duty, low 120 ns to 20 us while the raw offset moves; every trim bit must hold until the synchronised rise, then read 000000, and a new calibration must end at the new nearest code; pg dropped at every clock rise of a calibration must restart cleanly. Row `sar_reset` (`tb/sar_reset.sv`): no unknown output, the code checked from the synchronised pg rise on | met: `sar_tb` failures 0, `sar_reset` unknown_outputs 0 (CI run) |
 | V1 — non-dominant pole at 3× the UGB | `ac` prints the non-dominant pole of the core's own transfer V(outp−outn)/V(gp−gn) (`p2_mhz`, the −135 deg point) over the core's UGB (`p2_ratio`, row `nondominant_pole` of the project's own, ≥ 3 at every corner), the input pole apart (`f_in_mhz`); `loop` prints the pole over the DM crossover (`p2_loop_ratio`); three recorded attempts in `doc/design-notes.md` | met, extracted core: p2_ratio ≥ 3.15 (ff_cold; 4.09 at tt), p2 over the DM crossover ≥ 10.4; M6 130u/0.25u at 233 uA, pair tops L 0.7 um, Cc 1.0 pF, Rz 1.5 kOhm; power 0.738 mW |
 | V2 — CM loop with an inner positive path | `cmstep`: a 0.1 V common-mode step at the source through 1 kOhm per side in the specified feedback, both directions; prints the settling of V(outp)+V(outn) and its lobes (excursions outside ±1 mV, one more at each change of sign), row `cm_settle` (≤ 3 lobes, every corner) of the project's own | met, extracted core: 3 lobes at every corner (an edge spike, one overshoot, a slow hump of the CM sense; 5 lobes at 31 deg of CM margin in a degraded scratch copy), settling 116–211 ns; no tail change needed |
 | V3 — calibration over the whole trim range | `make cal-range` (outside CI): test offsets of about ±10.6 mV (ss_cold) and ±11.0 mV (ss_hot) from `tests/cases/offset_skew_*.patch` on copies, `cal` with `--schematic` | met (schematic): codes ±26 (ss_cold) and ±16 (ss_hot, across the 15↔16 step), offsets after ≤ 0.17 mV, done at 8.60 us; table in `doc/design-notes.md` |
 | V4 — equaliser step at ss_cold, decision bias | `cal` at ss_cold (`eq_step_mv`, 6 seeds); the half-unit cell measured against a unit at every corner (scratch deck, `doc/design-notes.md`) | met: d1 NMOS 4u → 16u and output PMOS 26u → 52u: eq_step 0.75–1.68 mV at ss_cold (CI run, extracted core; 2.8–5.3 mV before); the bias's cause was the half cell at 0.449 of a unit at ss_cold: now two unit source devices in series, 0.492–0.499 at every corner; every code at ss_cold the nearest one |
 | V5 — power read with the outputs railed | `power` now holds the amplifier at its linear operating point, in the specified unity-gain capacitive feedback as `step` has it (outputs near 0.62–0.64 V), at codes +31, −31 and 0 (three copies, each on its own supply) and prints the worst (`power_mw`) and each idle current | met: 0.738 mW at tt (615.1 uA at ±31, 613.1 uA at 0; CI run, extracted core) |
 | F1 — a bench probing a device by name | `headroom` probes nets only (tail, x1, x2, d1p, d1n, labelled in the layout) and takes each saturation voltage from a replica device in the bench, of the core device's size, biased from those nets; a test holds the replicas' lines equal to `spice/ota_core.sp` | met: 73.4 mV at ss_cold on the extracted core (CI run); replica and by-name readings agreed to 1e-10 on the schematic |
+| F2 — a circuit fault in `spice/ota_core.sp` changes nothing once the core is drawn | the model's circuit fault is planted where it is simulated: `tests/faults/dac_diode_extra_cell.patch` draws the DAC's diode with one unit cell more (schematic block), [[fault]] `dac_diode_extra_cell` in `signoff/pegged_ota.toml`, must fail `spec:trim_range` | caught (CI run, faults check); on a copy: trim_range 11.34 mV at ff_cold and 11.35 at ss_cold, the model's LSB at ff_cold 0.366 mV (0.401 without) with settle_err_pct unchanged, so only the row sees it (`doc/design-notes.md`) |
 | F3 — the non-dominant pole read with the input pole | `ac` reads p2 from V(outp−outn)/V(gp−gn) in the same run and prints the input network's pole `f_in_mhz` apart | met: f_in 164–180 MHz printed apart (extracted core); p2 200–294 MHz |
 | F4 — the calibration-range run on the schematic, at the MSB step | `make cal-range` runs `cal` with `--schematic` and `--samples 0` on patched copies; at ss_hot the test offset is 15.83 LSB | met: the MSB is kept at ss_hot (code ±16), labelled schematic |
+| F5 — the model bench's netlist holding only the core | the `model` bench's `cell` lists ota_core, bias_mirror, trim_dac, cal_switch and sa_latch; its trim run is the `trim` bench's own deck (with its DAC and kit buffers), its ac and step runs the `ac` and `step` benches' own decks (their loads) | met: `model_settling` measured at all five corners (CI run; worst in doc/datasheet.md) |
+| Logic fault | `tests/faults/sar_magnitude_wrong_compare.patch`: t3 kept on the wrong comparison in `rtl/trim_sar.sv`; [[fault]] `sar_magnitude_wrong_compare`, must fail `spec:sar_bench` | caught (CI run, faults check; 399 failures on a copy) |
 | Layout fault | `tests/faults/pair_drain_wrong_side.patch`: the inp-side pair tops' drains strapped to the d1n track in `layout/ota_core.tcl`; [[fault]] in `signoff/ota_core.toml` with `build = "make layout"` | caught by LVS (`signoff run signoff/ota_core.toml`, faults check) |

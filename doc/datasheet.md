@@ -1,0 +1,170 @@
+# PeggedOffsetOTA — datasheet
+
+A self-calibrating, fully differential two-stage Miller OTA on IHP SG13G2 (sg13_lv devices),
+for the integrator of a switched-capacitor converter. It gives at least 60 dB and 35 MHz into
+1 pF per side, and at every power-good it trims its own input offset below 0.6 mV in under
+9 us: with its inputs disconnected and its gates tied to vcm, the amplifier integrates its own
+offset for one clock period, a StrongARM latch reads the sign, and a successive-approximation
+controller sets a six-bit sign-magnitude current DAC that injects the trim into the first stage.
+The code then holds until the next power-good.
+
+Every figure below names its source — **extracted** (the OTA core's extracted layout with the
+bias mirror, DAC, switch and latch as schematics), **model** (the real-number model,
+`model/pegged_ota_model.sv`), **RTL** (the controller in Icarus) or **flow** (the controller
+after the kit's stock OpenROAD flow) — and the run that made it. The tables between the
+`generated` markers are written by `doc/datasheet.py` (`make datasheet`) from the run folders
+that CI's `make test` and `make yield` leave in build/; the plots too. Edit the generator, not
+the tables.
+
+## Pins
+
+| pin | direction | level |
+|---|---|---|
+| vdd, vss | supply | 1.2 V (1.08–1.32 V) |
+| ibias | input | 10 uA pushed into the pin (from the bench's bias) |
+| vcm | input | 0.6 V common-mode reference; the input and output common mode |
+| clk | input | 2 MHz, 0/vdd, duty 40–60%; both edges used; needed only while calibrating |
+| pg | input | power-good, active high, 0/vdd; low resets the controller (the code is kept), the rise starts a calibration |
+| inp, inn | input | differential input through 1 kOhm per side, 0.6 V common mode; disconnected from the core's gates while calibrating |
+| outp, outn | output | differential output, 0.6 V common mode, 1 pF per side; differential swing see the model table (about ±0.9 V at 1.08 V) |
+| done | output | high when the code is valid; low while pg is low and while calibrating |
+| trim5 … trim0 | output | the code, sign-magnitude: trim5 the sign (1: positive code, raises the offset by code × LSB), trim4..0 the magnitude |
+
+The logic outputs leave through kit buffer cells (sg13g2_buf_2); every logic signal reaches its
+analog gate through a kit buffer.
+
+## Operating conditions
+
+Supply 1.08–1.32 V, junction −40 to 125 C. The five corners of every table: **tt** (1.2 V,
+27 C), **ss_cold** (1.08 V, −40 C), **ss_hot** (1.08 V, 125 C), **ff_cold** (1.32 V, −40 C),
+**ff_hot** (1.32 V, 125 C), with the kit's matching resistor, capacitor and HBT corners. Load:
+1 pF per output; the specified feedback is unity-gain capacitive, 1 pF input and 1 pF feedback
+capacitors, source 1 kOhm per side.
+
+## Calibration timing
+
+Counted in rising clk edges after pg's rise (rtl/trim_sar.sv):
+- pg is synchronised by two flops; at the second clk rise after pg rises (E0) the code is
+  cleared to 0;
+- E4: cal high (gates tied to vcm, the DAC's half-unit cell on), first decision (the sign);
+- each decision takes two cycles: eq high for the clock's high time, then one full cycle of
+  open-loop integration, the latch fires on the falling edge (lclk) and q is taken at the next
+  rising edge; six decisions: the sign, then t4..t0 MSB first;
+- E16: cal low, done high. done follows pg by 17 cycles plus pg's phase to the next clk rise:
+  at most 18 cycles, 9 us at 2 MHz (limit 12 us). Measured: see `done_time` below.
+- pg low at any time resets the sequencer and cal, eq, lclk and done at once, and keeps the
+  code; the next pg rise clears it and calibrates again (review case S2). Before the first
+  power-good the code is undefined (it has no reset).
+
+## Results
+
+<!-- generated: results -->
+<!-- end: results -->
+
+Sources: "extracted core; bias, DAC, switch, latch schematic" is the whole circuit on
+transistors with the OTA core's extracted layout (Magic, capacitance only) and the other blocks
+as schematics with junction areas and estimated wire loads; signoff's own table calls such
+rows "met on the schematic" because not every block is drawn. `core_ugbw` is the core alone.
+The mismatch rows (`offset_cal`, `done_time`, `offset_before`, the stretch row) run six fixed
+seeds at each corner, `function_tt` and `function` three.
+
+## Figures against corner and temperature
+
+<!-- generated: corners -->
+<!-- end: corners -->
+
+The trim range grows with temperature: the DAC's unit current is a fixed fraction of the bias
+(flat reference) while the input pair's gm falls as the die heats, so the LSB (shift per unit)
+is about 0.40 mV cold and 0.68–0.69 mV hot. The binding limit is the range at the cold corners
+(at least 12 mV); the half LSB hot (about 0.34 mV) is what the stretch row (0.3 mV) meets or
+misses.
+
+## Offset before and after calibration
+
+Transistor level (extracted core, logic co-simulated; CI's `cal` bench, 30 fixed-seed draws over
+the five corners, a 10 mV peak differential source live during calibration): see `offset_before`
+(reported, never gates), `offset_cal` and the stretch row in the results. Every code was the
+nearest code of the raw offset.
+
+Over the whole trim range and many draws the calibration is judged on the model with the same
+controller:
+
+<!-- generated: yield -->
+<!-- end: yield -->
+
+The model's decision sees the latch's offset divided by one clock period of open-loop
+integration (about 120× at tt), so the latch shifts each decision threshold by tens of
+microvolts; what is left after calibration is the nearest-code residue, at most half an LSB.
+The model does not include the DAC's own mismatch: its MSB-step error has a sigma of 0.033 LSB
+(10 seeds at tt, trim_dac schematic; doc/design-notes.md), which adds to that residue. Noise in
+the decisions is an estimate from `.noise` (ngspice's devices are silent in transient), as
+doc/yield.md records.
+
+![yield histogram](yield_hist.png)
+
+## Power
+
+`power` row above: the supply power at typical (1.2 V, 27 C) at the amplifier's linear
+operating point in the specified feedback, at codes +31, −31 and 0, the worst printed; it
+includes the 10 uA bias and the DAC's diode current. The clock and logic add only switching
+power while calibrating.
+
+## The real-number model
+
+`model/pegged_ota_model.sv`: differential DC gain A0, the dominant pole (from A0 and the
+gain-bandwidth product GBW), the non-dominant pole p2, a slew limit (the pair's current
+saturates as tanh), the output swing, the input offset and the trim input (code × LSB, the
+half-unit cell while cal), with eq and cal as the circuit has them. Its header states each
+equation. The `model` bench takes its parameters at each corner from its own runs of the blocks
+(extracted core, schematic bias, DAC, switch, latch), runs the model in Icarus on the specified
+0.4 V step in unity-gain capacitive feedback, simulates the same step on the core in the same
+command, and compares their 0.1% settling times (`model_settling`, at most 15%).
+
+<!-- generated: model -->
+<!-- end: model -->
+
+The model settles a little faster than the core at every corner: its two-pole transfer has no
+Rz zero, and its p2 (the core's −135 deg point) adds a small closed-loop speed-up that the core's
+zero cancels.
+
+## The calibration logic
+
+`rtl/trim_sar.sv`: 19 flops and 61 gates after synthesis. Its self-checking bench
+(`tb/sar_tb.sv`, around the model, clock duty 40/50/60%, pg falls after done and in the middle
+of calibrations), its reset test (`tb/sar_reset.sv`) and the stock flow (`flow/run.sh`, CORNERS
+slow and fast, 5% derate, a 400 ns clock with a 50% waveform so that half-cycle paths are timed
+over the shortest half period that a 40–60% duty allows):
+
+<!-- generated: logic -->
+<!-- end: logic -->
+
+The worst setup-side slack is the bound on pg's release reaching every reset pin (20 ns, pg
+being asynchronous and synchronised); the worst clocked path (cmp to trim over a half cycle at
+the slow corner) has about 179 ns of slack.
+
+## Plots
+
+Open-loop response of the extracted core at tt, from the source and from its own gates (CI's
+`ac` run):
+
+![ac at tt](ac_tt.png)
+
+The 0.4 V differential step at tt in unity-gain capacitive feedback, extracted core and model
+(CI's `step` and `model` runs):
+
+![step at tt](step_tt.png)
+
+A calibration of the whole circuit at tt, seed 1 (CI's `cal` run):
+
+![calibration at tt](cal_tt.png)
+
+The drawn OTA core (layout/ota_core.tcl, 90.9 × 100.2 um):
+
+![layout](layout_ota_core.png)
+
+## What is not covered
+
+What is still open stands in `signoff/pending`, which CI prints: the chopped background trim
+(a later stage), the stretch row's misses, and the latch's input capacitance against the plan's
+20 fF. The DAC, switch, latch and bias are not drawn; their rows are judged with estimated wire
+loads.
