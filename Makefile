@@ -93,5 +93,5 @@ sar:
 	done
 
 # outside CI: the 500-draw calibration yield on the model (runs the model bench first)
-yield:
+yield: layout
 	$(PYTHON) sweeps/yield.py

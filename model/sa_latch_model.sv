@@ -8,8 +8,10 @@
 // Offset and noise are referred to the amplifier's differential output, where the latch reads it:
 //   voff    (input) the latch's input offset, V: one mismatch draw of sa_latch (`make yield`
 //           takes their spread from the latch's own mismatch runs)
-//   VN_RMS  the latch's input-referred noise per decision, V rms: an estimate from .noise of
-//           the latch's input pair (ngspice's devices are silent in transient)
+//   VN_RMS  the decision's noise, V rms at the amplifier's output: an estimate from .noise
+//           (ngspice's devices are silent in transient); `make yield` puts in it the latch's
+//           own input pair and the amplifier's input noise integrated over the decision, the
+//           larger part (sweeps/yield.py)
 //   SEED    the noise draw's seed (fixed; each bench sets its own)
 //   TD_NS   decision delay from lclk's rise to q
 

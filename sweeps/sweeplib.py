@@ -45,7 +45,8 @@ def copy_tree(dest, built=("build/rtl/trim_sar_cosim.vvp",)):
 
 
 def read_figures(path):
-    """The "name = number" lines that benches/measure.py printed into a run's post.log."""
+    """The "name = number" lines that benches/measure.py printed into a run's post.log. A line
+    of that form whose value is not a number is an error, never skipped."""
     figs = {}
     with open(path) as f:
         for ln in f:
@@ -54,7 +55,7 @@ def read_figures(path):
                 try:
                     figs[m.group(1)] = float(m.group(2))
                 except ValueError:
-                    pass
+                    raise ValueError(f"{path}: unreadable figure: {ln.strip()}")
     return figs
 
 
