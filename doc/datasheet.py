@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Generator of the datasheet's tables and PNG plots (`make datasheet`), from the run folders
-that CI's `signoff run` leaves (build/signoff/pegged_ota/, build/signoff/ota_core/) and from
+that `signoff run` (as `make test` and CI run it) leaves (build/signoff/pegged_ota/, build/signoff/ota_core/) and from
 `make yield` (build/yield/yield.json). It simulates nothing itself.
 
 Writes, each between its markers '<!-- generated: NAME -->' and '<!-- end: NAME -->':
@@ -17,6 +17,11 @@ and the plots
     doc/yield_hist.png     offset after calibration over 500 model draws a corner (make yield)
     doc/layout_ota_core.png  the drawn core (layout/plot_layout.py on build/layout/ota_core.gds)
 A run folder or figure that is missing stops it (run `make test` and `make yield` first).
+
+    python3 doc/datasheet.py ["where the run was made" [COMMIT]]
+The optional argument names the run in the tables (default: `make test`); the tables also say
+whether the run's input files (signoff's hashes in report.json) equal this tree's, and, given
+the commit the run was made from, which files of the design have changed since.
 """
 import csv
 import datetime
@@ -112,14 +117,38 @@ def worst(vals, lo, hi):
     return max(vals, key=lambda v: v[1])
 
 
+WHERE = {"sar_bench": "RTL, no analog corner", "sar_reset": "RTL, no analog corner",
+         "sar_setup_slack": "slow and fast Liberty", "sar_hold_slack": "slow and fast Liberty",
+         "sar_route": "routed once"}
+
+
+def same_inputs(*reports):
+    """How many of the runs' source input files (signoff's sha256 of each) equal this tree's
+    files, and which differ; built files (under build/) are made again by every run and not
+    compared."""
+    import hashlib
+    n, differ = 0, []
+    for rep in reports:
+        for rel, digest in rep["inputs"].items():
+            if rel.startswith("build/"):
+                continue
+            path = os.path.join(ROOT, rel)
+            n += 1
+            if not os.path.isfile(path) or hashlib.sha256(open(path, "rb").read()).hexdigest() != digest:
+                differ.append(rel)
+    return n, differ
+
+
 def results_table(vals, core_vals, lim, report):
-    stamp = f"CI `signoff run signoff/pegged_ota.toml` (build/signoff/pegged_ota/spec/values.csv)"
+    stamp = f"`signoff run signoff/pegged_ota.toml` (build/signoff/pegged_ota/spec/values.csv)"
     out = ["| row | limit | worst figure | where | met | source | run |", "|---|---|---|---|---|---|---|"]
     for name, source, bench in ROWS:
         lo, hi, unit, stretch = lim[name]
-        limit = " and ".join(x for x in ((f"≥ {lo:g}" if lo is not None else ""),
-                                          (f"≤ {hi:g}" if hi is not None else "")) if x) or "reported"
-        if stretch:
+        limit = " and ".join(x for x in ((f"≥ {lo:g} {unit}" if lo is not None else ""),
+                                          (f"≤ {hi:g} {unit}" if hi is not None else "")) if x)
+        if not limit:
+            limit = "reported, never gates"
+        elif stretch:
             limit += " (stretch)"
         if name not in vals:
             raise DataError(f"row {name} has no value in the CI run")
@@ -128,17 +157,32 @@ def results_table(vals, core_vals, lim, report):
         met = "yes" if ok else ("no (stretch)" if stretch else "**no**")
         if lo is None and hi is None:
             met = "—"
-        out.append(f"| {name} | {limit} {unit} | {fmt(v)} {u} | {where} | {met} | {source} | "
-                   f"`{bench}`, {len(vals[name])} runs |")
+        n = len(vals[name])
+        out.append(f"| {name} | {limit} | {fmt(v)} {u} | {WHERE.get(name, where)} | {met} | {source} | "
+                   f"`{bench}`, {n} run{'s' if n > 1 else ''} |")
     lo, hi, unit, _ = lim_core = core_limits()
     where, v, u = worst(core_vals["core_ugbw"], lo, hi)
     out.append(f"| core_ugbw (ota_core.toml) | ≥ {lo:g} {unit} | {fmt(v)} {u} | {where} | "
                f"{'yes' if v >= lo else '**no**'} | extracted core alone | `core_ac`, "
                f"{len(core_vals['core_ugbw'])} runs |")
+    n, differ = same_inputs(report, core_report())
+    same = (f"all {n} source files that signoff lists as the runs' inputs equal this tree's "
+            f"({tree()})" if not differ else
+            f"{len(differ)} of the {n} source files that signoff lists as the runs' inputs differ "
+            f"from this tree's ({tree()}): " + ", ".join(differ))
+    if RUN_COMMIT:
+        r = subprocess.run(["git", "diff", "--name-only", RUN_COMMIT, "--", *DESIGN], cwd=ROOT,
+                           capture_output=True, text=True)
+        if r.returncode != 0:
+            raise DataError(f"git diff {RUN_COMMIT}: {r.stderr.strip()}")
+        changed = r.stdout.split()
+        same += (f"; no file of the design, its benches, model, logic, layout script or "
+                 f"configurations ({', '.join(DESIGN)}) differs from {RUN_COMMIT}" if not changed
+                 else f"; changed since {RUN_COMMIT}: " + ", ".join(changed))
     out.append("")
-    out.append(f"Run: {stamp} and `signoff run signoff/ota_core.toml`, as `make test` runs them, "
-               f"on the tree {tree()}; verdicts: pegged_ota {report['verdict']}, ota_core "
-               f"{core_report()['verdict']}. Faults: " + "; ".join(fault_lines()) + ".")
+    out.append(f"Run: {RUN_LABEL}: {stamp} and `signoff run signoff/ota_core.toml`; {same}. "
+               f"Verdicts: pegged_ota SIGNOFF {report['verdict']}, ota_core SIGNOFF "
+               f"{core_report()['verdict']}. Planted faults: " + "; ".join(fault_lines()) + ".")
     return "\n".join(out)
 
 
@@ -162,7 +206,9 @@ def fault_lines():
         with open(need(os.path.join(path, "report.json"))) as f:
             rep = json.load(f)
         for it in rep["checks"]["faults"]["items"]:
-            out.append(f"{it['name']} {it['status']} ({it['text']})")
+            caught = it["text"].split(": ")[0] if it["status"] == "pass" else it["text"]
+            out.append(f"{it['name']} {'caught' if it['status'] == 'pass' else 'NOT caught'} "
+                       f"({caught.replace('caught by ', 'by ')})")
     return out
 
 
@@ -224,7 +270,7 @@ def logic_table(vals):
         if row not in vals:
             raise DataError(f"row {row} has no value in the CI run")
         where, v, u = vals[row][0]
-        out.append(f"| {label} | {fmt(v)} {u} | CI `{ROWS_BENCH[row]}` |")
+        out.append(f"| {label} | {fmt(v)} {u} | {RUN_LABEL}, `{ROWS_BENCH[row]}` |")
     return "\n".join(out)
 
 
@@ -308,7 +354,8 @@ def step_plot():
         ax[1].axhline(s * 0.4, color="k", lw=0.5, ls="--")
     ax[1].set_ylim(-2, 2)
     ax[1].set_xlabel("time [ns]")
-    ax[1].set_ylabel("error from final value [mV]; 0.1% band dashed")
+    ax[1].set_ylabel("vout - final [mV]")
+    ax[1].set_title("0.1% band dashed", fontsize=8)
     fig.suptitle(f"0.4 V differential step, unity-gain capacitive feedback, tt: 0.1% settling "
                  f"{f['t_settle_core_ns']:.1f} ns (core), {f['t_settle_model_ns']:.1f} ns (model), "
                  f"error {f['settle_err_pct']:.1f}%", fontsize=8)
@@ -394,7 +441,17 @@ def layout_plot():
                     os.path.join(ROOT, "doc", "layout_ota_core.png")], check=True)
 
 
+RUN_LABEL = "`make test`"
+RUN_COMMIT = None
+DESIGN = ["spice", "benches", "model", "rtl", "tb", "flow", "layout", "signoff", "tests", "Makefile"]
+
+
 def main():
+    global RUN_LABEL, RUN_COMMIT
+    if len(sys.argv) > 1:
+        RUN_LABEL = sys.argv[1]
+    if len(sys.argv) > 2:
+        RUN_COMMIT = sys.argv[2]
     with open(need(os.path.join(RUN, "report.json"))) as f:
         report = json.load(f)
     vals = values(RUN)

@@ -59,6 +59,35 @@ Counted in rising clk edges after pg's rise (rtl/trim_sar.sv):
 ## Results
 
 <!-- generated: results -->
+<!-- by doc/datasheet.py on 2026-12-25; edit the generator, not this table -->
+| row | limit | worst figure | where | met | source | run |
+|---|---|---|---|---|---|---|
+| dc_gain | ≥ 60 dB | 62.61 dB | ss_hot | yes | extracted core; bias, DAC, switch, latch schematic | `ac`, 5 runs |
+| ugbw | ≥ 35 MHz | 37.47 MHz | ss_hot | yes | extracted core; bias, DAC, switch, latch schematic | `ac`, 5 runs |
+| pm_diff | ≥ 60 deg | 87.73 deg | ff_hot | yes | extracted core; bias, DAC, switch, latch schematic | `loop`, 5 runs |
+| pm_cm | ≥ 50 deg | 59.03 deg | ff_hot | yes | extracted core; bias, DAC, switch, latch schematic | `loop`, 5 runs |
+| offset_cal | ≤ 0.6 mV | 0.3325 mV | ss_hot sample 1 | yes | extracted core; bias, DAC, switch, latch schematic; trim_sar RTL co-simulated | `cal`, 30 runs |
+| done_time | ≤ 12 us | 8.602 us | ss_cold sample 1 | yes | extracted core; bias, DAC, switch, latch schematic; trim_sar RTL co-simulated | `cal`, 30 runs |
+| settling | ≤ 120 ns | 89.49 ns | ss_hot | yes | extracted core; bias, DAC, switch, latch schematic | `step`, 5 runs |
+| power | ≤ 0.8 mW | 0.7381 mW | tt | yes | extracted core; bias, DAC, switch, latch schematic | `power`, 1 run |
+| trim_range | ≥ 12 mV | 12.42 mV | ss_cold | yes | extracted core; bias, DAC, switch, latch schematic | `trim`, 5 runs |
+| headroom | ≥ 0 mV | 73.41 mV | ss_cold | yes | extracted core; bias, DAC, switch, latch schematic | `headroom`, 1 run |
+| function_tt | ≤ 0.6 mV | 0.2306 mV | tt sample 1 | yes | extracted core; bias, DAC, switch, latch schematic; trim_sar RTL co-simulated | `cal`, 3 runs |
+| function | ≤ 0.6 mV | 0.3325 mV | ss_hot sample 1 | yes | extracted core; bias, DAC, switch, latch schematic; trim_sar RTL co-simulated | `cal`, 15 runs |
+| startup | ≤ 2 us | 1.191 us | ss_cold | yes | extracted core; bias, DAC, switch, latch schematic | `startup`, 5 runs |
+| model_settling | ≤ 15 % | 12.33 % | ff_cold | yes | model against the extracted core (same corner) | `model`, 5 runs |
+| sar_bench | ≤ 0  | 0  | RTL, no analog corner | yes | trim_sar RTL around the model, Icarus | `sar_tb`, 1 run |
+| sar_reset | ≤ 0  | 0  | RTL, no analog corner | yes | trim_sar RTL, Icarus | `sar_reset`, 1 run |
+| sar_setup_slack | ≥ 0 ns | 18.75 ns | slow and fast Liberty | yes | trim_sar after the stock flow, routed, extracted parasitics | `sar_flow`, 1 run |
+| sar_hold_slack | ≥ 0 ns | 0.1147 ns | slow and fast Liberty | yes | trim_sar after the stock flow, routed, extracted parasitics | `sar_flow`, 1 run |
+| sar_route | ≤ 0  | 0  | routed once | yes | trim_sar after the stock flow, routed | `sar_flow`, 1 run |
+| offset_cal_stretch | ≤ 0.3 mV (stretch) | 0.3325 mV | ss_hot sample 1 | no (stretch) | extracted core; bias, DAC, switch, latch schematic; trim_sar RTL co-simulated | `cal`, 30 runs |
+| offset_before | reported, never gates | 1.925 mV | ff_hot sample 5 | — | extracted core; bias, DAC, switch, latch schematic; trim_sar RTL co-simulated | `cal`, 30 runs |
+| nondominant_pole | ≥ 3  | 3.152  | ff_cold | yes | extracted core; bias, DAC, switch, latch schematic | `ac`, 5 runs |
+| cm_settle | ≤ 3  | 3  | tt | yes | extracted core; bias, DAC, switch, latch schematic | `cmstep`, 5 runs |
+| core_ugbw (ota_core.toml) | ≥ 35 MHz | 38.27 MHz | ss_hot | yes | extracted core alone | `core_ac`, 5 runs |
+
+Run: `.ci/run` on a clean clone of b2fd3a8 (11 min 8 s): `signoff run signoff/pegged_ota.toml` (build/signoff/pegged_ota/spec/values.csv) and `signoff run signoff/ota_core.toml`; all 21 source files that signoff lists as the runs' inputs equal this tree's (87c9a32 with uncommitted changes); changed since b2fd3a8: Makefile, model/sa_latch_model.sv, model/yield_tb.sv. Verdicts: pegged_ota SIGNOFF PASS, ota_core SIGNOFF PASS. Planted faults: dac_diode_extra_cell caught (by spec:trim_range); sar_magnitude_wrong_compare caught (by spec:sar_bench); dac_sign_swapped caught (by spec:function_tt); pair_drain_wrong_side caught (by lvs:ota_core).
 <!-- end: results -->
 
 Sources: "extracted core; bias, DAC, switch, latch schematic" is the whole circuit on
@@ -71,6 +100,16 @@ seeds at each corner, `function_tt` and `function` three.
 ## Figures against corner and temperature
 
 <!-- generated: corners -->
+<!-- by doc/datasheet.py on 2026-12-25; edit the generator, not this table -->
+| corner | gain dB | UGB MHz | PM diff deg | PM CM deg | settling ns | trim range mV | LSB mV | shift +31 mV | shift −31 mV |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 67.82 | 57.30 | 90.7 | 78.5 | 61.3 | 15.762 | 0.5085 | +15.762 | -15.762 |
+| ss_cold | 66.48 | 68.09 | 93.4 | 88.4 | 56.6 | 12.415 | 0.4005 | +12.415 | -12.415 |
+| ss_hot | 62.61 | 37.47 | 89.9 | 72.5 | 89.5 | 21.313 | 0.6875 | +21.313 | -21.313 |
+| ff_cold | 71.66 | 80.13 | 90.9 | 79.9 | 44.4 | 12.419 | 0.4006 | +12.419 | -12.419 |
+| ff_hot | 66.82 | 46.88 | 87.7 | 59.0 | 68.3 | 20.989 | 0.6771 | +20.989 | -20.989 |
+
+Corners: tt 1.2 V 27 C; ss_cold 1.08 V −40 C; ss_hot 1.08 V 125 C; ff_cold 1.32 V −40 C; ff_hot 1.32 V 125 C. Extracted core, other blocks schematic; CI's `ac`, `loop`, `step` and `trim` runs (build/signoff/pegged_ota/spec/BENCH/CORNER/post.log).
 <!-- end: corners -->
 
 The trim range grows with temperature: the DAC's unit current is a fixed fraction of the bias
@@ -90,6 +129,21 @@ Over the whole trim range and many draws the calibration is judged on the model 
 controller:
 
 <!-- generated: yield -->
+<!-- by doc/datasheet.py on 2026-12-25; edit the generator, not this table -->
+| corner | spread | draws | ≤ 0.6 mV | ≤ 0.3 mV | worst offset after, mV | its raw offset, mV | code |
+|---|---|---|---|---|---|---|---|
+| tt | normal | 500 | 100.0% | 99.8% | 0.309 | -0.817 | +1 |
+| tt | uniform | 500 | 100.0% | 100.0% | 0.290 | -0.798 | +1 |
+| ss_cold | normal | 500 | 100.0% | 100.0% | 0.244 | -1.358 | +4 |
+| ss_cold | uniform | 500 | 100.0% | 100.0% | 0.248 | -1.755 | +5 |
+| ss_hot | normal | 500 | 100.0% | 86.2% | 0.384 | -0.384 | +0 |
+| ss_hot | uniform | 500 | 100.0% | 88.0% | 0.390 | -9.923 | +15 |
+| ff_cold | normal | 500 | 100.0% | 100.0% | 0.217 | +0.584 | -2 |
+| ff_cold | uniform | 500 | 100.0% | 100.0% | 0.215 | +8.198 | -21 |
+| ff_hot | normal | 500 | 100.0% | 88.0% | 0.396 | -0.958 | +2 |
+| ff_hot | uniform | 500 | 100.0% | 86.2% | 0.382 | -7.829 | +11 |
+
+From `make yield` (sweeps/yield.py), build/yield/yield.json of 2026-12-25 14:16 on the tree 87c9a32; the full record with the code histograms and the sources of every spread is doc/yield.md.
 <!-- end: yield -->
 
 The model's decision sees the latch's offset divided by one clock period of open-loop
@@ -121,6 +175,16 @@ equation. The `model` bench takes its parameters at each corner from its own run
 command, and compares their 0.1% settling times (`model_settling`, at most 15%).
 
 <!-- generated: model -->
+<!-- by doc/datasheet.py on 2026-12-25; edit the generator, not this table -->
+| corner | A0 dB | GBW MHz | p2 MHz | Cin fF | slew V/us | swing V | LSB mV (+/−) | core settling ns | model settling ns | error % |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 67.82 | 56.49 | 252 | 962 | 38.5 | -1.19 … +1.19 | 0.5085 / 0.5085 | 61.3 | 56.3 | 8.2 |
+| ss_cold | 66.48 | 64.22 | 285 | 1031 | 31.1 | -0.95 … +0.95 | 0.4005 / 0.4005 | 56.6 | 52.3 | 7.6 |
+| ss_hot | 62.61 | 36.74 | 203 | 958 | 26.5 | -0.94 … +0.94 | 0.6875 / 0.6875 | 89.5 | 87.0 | 2.8 |
+| ff_cold | 71.66 | 82.10 | 294 | 996 | 50.4 | -1.31 … +1.31 | 0.4006 / 0.4006 | 44.4 | 38.9 | 12.3 |
+| ff_hot | 66.82 | 47.54 | 197 | 970 | 43.3 | -1.31 … +1.31 | 0.6771 / 0.6771 | 68.3 | 65.5 | 4.1 |
+
+Parameters read at each corner by the `model` bench (model/model_bench.py) from its own runs of the blocks (extracted core, schematic bias, DAC, switch, latch), as the CI run left them in build/signoff/pegged_ota/spec/model/CORNER/.
 <!-- end: model -->
 
 The model settles a little faster than the core at every corner: its two-pole transfer has no
@@ -129,18 +193,29 @@ zero cancels.
 
 ## The calibration logic
 
-`rtl/trim_sar.sv`: 19 flops and 61 gates after synthesis. Its self-checking bench
+`rtl/trim_sar.sv`: 19 flops and 61 other cells, 1,559 um² after synthesis (the CI run's `sar_flow`
+folder, reports/.../synth_stat.txt). Its self-checking bench
 (`tb/sar_tb.sv`, around the model, clock duty 40/50/60%, pg falls after done and in the middle
 of calibrations), its reset test (`tb/sar_reset.sv`) and the stock flow (`flow/run.sh`, CORNERS
 slow and fast, 5% derate, a 400 ns clock with a 50% waveform so that half-cycle paths are timed
 over the shortest half period that a 40–60% duty allows):
 
 <!-- generated: logic -->
+<!-- by doc/datasheet.py on 2026-12-25; edit the generator, not this table -->
+| figure | value | run |
+|---|---|---|
+| sar_tb failures | 0  | `.ci/run` on a clean clone of b2fd3a8 (11 min 8 s), `sar_tb` |
+| sar_reset unknown outputs | 0  | `.ci/run` on a clean clone of b2fd3a8 (11 min 8 s), `sar_reset` |
+| worst setup slack, slow and fast, 5% derate | 18.75 ns | `.ci/run` on a clean clone of b2fd3a8 (11 min 8 s), `sar_flow` |
+| worst hold slack, slow and fast, 5% derate | 0.1147 ns | `.ci/run` on a clean clone of b2fd3a8 (11 min 8 s), `sar_flow` |
+| routing violations (DRC and antenna) | 0  | `.ci/run` on a clean clone of b2fd3a8 (11 min 8 s), `sar_flow` |
 <!-- end: logic -->
 
 The worst setup-side slack is the bound on pg's release reaching every reset pin (20 ns, pg
-being asynchronous and synchronised); the worst clocked path (cmp to trim over a half cycle at
-the slow corner) has about 179 ns of slack.
+being asynchronous and synchronised); the worst clocked path, cmp to trim[4] over a half cycle,
+has 178.7 ns of slack, and the worst hold is an output (cal) at the fast corner (the same run's
+6_finish.rpt and 6_corner_slack.rpt: setup 18.75 / 19.51 ns and hold 0.355 / 0.115 ns at the
+slow / fast corner).
 
 ## Plots
 

@@ -796,3 +796,35 @@ slow, 178.75 ns), hold slack 0.115 ns (an output at fast), 0 routing and antenna
 - Noted, not a fault: eq rises as lclk falls on the same clock rise; only the two flops'
   clock-to-output skew and the AND gates separate them. Harmless (the latch decided 250 ns
   earlier and its SR stage holds q), but "never high together" is a skew margin in silicon.
+
+## Stage 3: the calibration yield on the model (outside CI)
+
+`make yield` (sweeps/yield.py; results in doc/yield.md, generated, and the datasheet): 500
+calibrations a corner and spread by trim_sar of the model (parameters from the `model` bench at
+each corner), read through the latch's behaviour. Raw offsets: normal, sigma per corner from the
+rms of CI's six `cal` mismatch draws at that corner (0.97-1.09 mV; signoff gives sample n the
+same seed at every corner, correlation 0.997, so the 30 runs are six independent draws and the
+sigma is known only to about 0.65-2.2x), and uniform over +-12 mV. The latch's offset: 20
+fixed-seed mismatch draws of sa_latch a corner (sweeps/latch.toml, sweeps/latch_trip.sp, read to
+0.2 mV): sigma 1.58-2.11 mV. Decision noise, estimates from `.noise` (ngspice's devices are silent
+in transient): the latch's input pair over its integration, 130-216 uV rms; the amplifier in the
+calibration configuration integrated over 500 ns, 14.8-26.4 uV at its input, 2.9-3.7 mV at its
+output, the larger part; both in quadrature in the latch's VN_RMS. Referred to the input through
+the 500 ns of open-loop integration (gain 110-249), both act in tens of microvolts.
+
+Binding limit 500/500 at every corner and spread; the stretch (0.3 mV) 86-88% at the hot corners,
+as nearest-code rounding predicts there (half an LSB 0.34 mV). The model reproduced 29 of the 30
+codes of CI's `cal` runs on transistors; ss_cold seed 3 ended at -3 on transistors and -4 on the
+model, with its raw offset 36 uV from a rounding boundary: the circuit's own decision sits that
+far from the offset read in the bench's loop (0.201 mV after, met). Not modelled: the DAC's own
+mismatch (MSB-step sigma 0.033 LSB, trim_dac above), the half-unit cell at its measured
+0.492-0.499 (0.5 used).
+
+**Traps, cause and fix.**
+- `signoff sim --samples N` on a configuration without rows drew the samples at tt only. Fix:
+  `--corner tt,ss_cold,ss_hot,ff_cold,ff_hot`.
+- 3 of 100 latch mismatch runs stopped with 'Timestep too small' in the clock buffer at a 25 ns
+  maximum step. Fix: 5 ns maximum step.
+- `.noise` after a `save` list gave 'no data saved for Noise analysis'. Fix: no `save` line in
+  the noise decks.
+- numpy 2 has no `np.trapz`; Icarus strings have no `getc()`. Fix: `np.trapezoid`, `substr()`.
