@@ -5,7 +5,7 @@ Each finding of the plan's design review (R1–R7), of the second review of the 
 review for stages 2 and 3 (F1–F5), and the planted faults, with the test or run that covers it
 here and its status. "CI run" is
 `signoff run signoff/pegged_ota.toml` as `make test` runs it (here: `.ci/run` on a clean clone
-of this stage's tree, 7 min 4 s in all on 8 cores); in it the OTA core is its **extracted** layout (capacitance only) and the
+of this stage's tree); in it the OTA core is its **extracted** layout (capacitance only) and the
 other blocks are schematics with estimated wire loads (signoff's table calls such rows "met on
 the schematic", since not every block is drawn). Figures are the worst over the corners and
 mismatch samples that the row names.
