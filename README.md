@@ -89,7 +89,7 @@ same table, the figures per corner, the model's parameters, the 500-draw calibra
 | cm_settle | ≤ 3  | 3  | tt | yes | extracted core; bias, DAC, switch, latch schematic | `cmstep`, 5 runs |
 | core_ugbw (ota_core.toml) | ≥ 35 MHz | 38.27 MHz | ss_hot | yes | extracted core alone | `core_ac`, 5 runs |
 
-Run: `.ci/run` on a clean clone of b2fd3a8 (11 min 8 s): `signoff run signoff/pegged_ota.toml` (build/signoff/pegged_ota/spec/values.csv) and `signoff run signoff/ota_core.toml`; all 21 source files that signoff lists as the runs' inputs equal this tree's (87c9a32 with uncommitted changes); changed since b2fd3a8: Makefile, model/sa_latch_model.sv, model/yield_tb.sv. Verdicts: pegged_ota SIGNOFF PASS, ota_core SIGNOFF PASS. Planted faults: dac_diode_extra_cell caught (by spec:trim_range); sar_magnitude_wrong_compare caught (by spec:sar_bench); dac_sign_swapped caught (by spec:function_tt); pair_drain_wrong_side caught (by lvs:ota_core).
+Run: `.ci/run` on a clean clone of 60f85a7 (7 min 7 s): `signoff run signoff/pegged_ota.toml` (build/signoff/pegged_ota/spec/values.csv) and `signoff run signoff/ota_core.toml`; all 21 source files that signoff lists as the runs' inputs equal this tree's (60f85a7); no file of the design, its benches, model, logic, layout script or configurations (spice, benches, model, rtl, tb, flow, layout, signoff, tests, Makefile) differs from 60f85a7. Verdicts: pegged_ota SIGNOFF PASS, ota_core SIGNOFF PASS. Planted faults: sar_magnitude_wrong_compare caught (by spec:sar_bench); dac_diode_extra_cell caught (by spec:trim_range); dac_sign_swapped caught (by spec:function_tt); pair_drain_wrong_side caught (by lvs:ota_core).
 <!-- end: results -->
 
 Outside CI (recorded with their commands and dates): `make yield` (the calibration yield on the
