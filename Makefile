@@ -31,7 +31,8 @@ build/rtl/trim_sar_cosim.vvp: rtl/trim_sar_cosim.sv rtl/trim_sar.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -o $@ rtl/trim_sar_cosim.sv rtl/trim_sar.sv
 
-main: rtl
+# the bench simulates the drawn core's extraction, so the layout is a prerequisite (fresh clone)
+main: rtl layout
 	signoff sim signoff/pegged_ota.toml cal --corner tt
 	@for d in build/signoff/pegged_ota.sim.cal/spec/cal/tt*; do \
 	  echo "== $$(basename $$d):"; grep -E '^(t_done_us|code_sign|code_mag|offset_before_mv|offset_before_sign|offset_after_mv|offset_after_sign) =' $$d/post.log; done

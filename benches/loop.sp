@@ -20,7 +20,8 @@
 Vvdd vdd 0 {vdd}
 Ibias vdd ibias 10u
 Vvcm vcm 0 0.6
-Xbias vdd 0 ibias icore idac bias_mirror
+Xbias vdd 0 ibias icore iref bias_mirror
+Xref vdd 0 vcm iref idac trim_ref
 * the core's neighbours as they load it after calibration: the trim DAC at code 0 (cal low),
 * the input series gates and equaliser of cal_switch (cal and eq low), the latch (clock low)
 Xdac vdd 0 idac d1p d1n 0 0 0 0 0 0 0 trim_dac
@@ -57,7 +58,8 @@ Lfn fbn inp 1G
 * the feedback cap into a node that holds the 1 pF input cap to the 1 kOhm source; only the
 * gate and switch capacitance of the loop's input node is missing), driven at its pins through
 * 1 kOhm, DC held by an L-C servo as in the `ac` bench. Its nets end in 2.
-Xbias2 vdd 0 ibias2 icore2 idac2 bias_mirror
+Xbias2 vdd 0 ibias2 icore2 iref2 bias_mirror
+Xref2 vdd 0 vcm iref2 idac2 trim_ref
 Ibias2 vdd ibias2 10u
 Xdac2 vdd 0 idac2 d1p2 d1n2 0 0 0 0 0 0 0 trim_dac
 Xsw2 vdd 0 inp2 inn2 d1p2 d1n2 outp2 outn2 0 0 gp2 gn2 vcm cal_switch

@@ -538,10 +538,144 @@ def cal(d, window=200e-9, residue_delay=20e-9, guard=20e-9):
             "code_mag": mag, "code_sign": 1 if bits[5] else -1}
 
 
+# ---------------------------------------------------------------- the datasheet's views
+# Reported figures (no limit): noise (benches/noise.sp), rejection (benches/rejection.sp),
+# swing (benches/swing.sp); tested in tests/test_views.py.
+
+def interp_loglog(f, y, fx):
+    """y at frequency fx, interpolated linearly in log f and log y (y > 0); fx inside f."""
+    if not f[0] <= fx <= f[-1]:
+        raise MeasureError(f"frequency {fx:g} outside the sweep {f[0]:g}..{f[-1]:g}")
+    if min(y) <= 0:
+        raise MeasureError("a magnitude is not positive")
+    return 10 ** interp_log(f, [math.log10(v) for v in y], fx)
+
+
+def band_power(f, s, f1, f2):
+    """Integral of a one-sided density s (V^2/Hz) from f1 to f2, with s taken as a power law
+    between samples (exact for white and 1/f pieces, whatever the spacing)."""
+    if any(b <= a for a, b in zip(f, f[1:])):
+        raise MeasureError("frequencies are not increasing")
+    if not f[0] <= f1 < f2 <= f[-1]:
+        raise MeasureError(f"band {f1:g}..{f2:g} Hz outside the sweep {f[0]:g}..{f[-1]:g}")
+    pts = [(f1, interp_loglog(f, s, f1))]
+    pts += [(a, b) for a, b in zip(f, s) if f1 < a < f2]
+    pts.append((f2, interp_loglog(f, s, f2)))
+    total = 0.0
+    for (fa, sa), (fb, sb) in zip(pts, pts[1:]):
+        r = fb / fa
+        k = math.log(sb / sa) / math.log(r)  # s = sa (f / fa)^k on this piece
+        if abs(k + 1.0) < 1e-9:
+            total += sa * fa * math.log(r)
+        else:
+            total += sa * fa * (r ** (k + 1.0) - 1.0) / (k + 1.0)
+    return total
+
+
+def noise(d, f_low=1.0):
+    """Input-referred noise of the open amplifier (an estimate from .noise): the output noise
+    onoise (V/rtHz, noise_out.dat) over the gain from the source, hmag (noise_ac.dat), at the
+    same frequencies. Densities at 1 kHz and 1 MHz (nV/rtHz), and the rms integrated from
+    f_low (1 Hz) to the unity-gain frequency of hmag (uV)."""
+    pa, pn = os.path.join(d, "noise_ac.dat"), os.path.join(d, "noise_out.dat")
+    ta, tn = read_table(pa), read_table(pn)
+    f, g = column(ta, "frequency", pa), column(ta, "hmag", pa)
+    fn, on = column(tn, "frequency", pn), column(tn, "onoise", pn)
+    if len(f) != len(fn) or any(abs(a - b) > 1e-6 * a for a, b in zip(f, fn)):
+        raise MeasureError(f"noise: the frequencies of {pa} and {pn} differ")
+    if min(g) <= 0 or min(on) <= 0:
+        raise MeasureError("noise: a gain or a noise density is not positive")
+    if g[0] <= 1.0:
+        raise MeasureError("noise: no gain at the lowest frequency")
+    if f[0] > f_low:
+        raise MeasureError(f"noise: the sweep starts at {f[0]:g} Hz, above {f_low:g} Hz")
+    fu, _ = unity_crossing(f, g)
+    s = [(o / a) ** 2 for o, a in zip(on, g)]
+    return {"vn_1khz_nv": math.sqrt(interp_loglog(f, s, 1e3)) * 1e9,
+            "vn_1mhz_nv": math.sqrt(interp_loglog(f, s, 1e6)) * 1e9,
+            "vn_1hz_ugb_uv": math.sqrt(band_power(f, s, f_low, fu)) * 1e6,
+            "ugbw_mhz": fu / 1e6}
+
+
+def rejection(d, f_hf=1e6, f_dc_max=10.0):
+    """PSRR and CMRR (dB) from rejection.dat (frequency, adm, asup, acm: the differential
+    output per volt of differential input, of vdd and of input common mode): 20 log10 of adm
+    over asup and over acm, at the lowest frequency (the DC figure; it must lie at or below
+    f_dc_max) and at f_hf. A path of zero is no figure (infinite rejection): an error."""
+    p = os.path.join(d, "rejection.dat")
+    tab = read_table(p)
+    f = column(tab, "frequency", p)
+    adm, asup, acm = (column(tab, n, p) for n in ("adm", "asup", "acm"))
+    if f[0] > f_dc_max:
+        raise MeasureError(f"rejection: the sweep starts at {f[0]:g} Hz, not a DC figure")
+    if adm[0] <= 1.0:
+        raise MeasureError("rejection: no differential gain at the lowest frequency")
+    if min(asup) <= 0 or min(acm) <= 0:
+        raise MeasureError("rejection: a supply or common-mode path is zero or negative")
+    figs = {"adm_dc_db": 20 * math.log10(adm[0])}
+    for name, a in (("psrr", asup), ("cmrr", acm)):
+        figs[f"{name}_dc_db"] = 20 * math.log10(adm[0] / a[0])
+        figs[f"{name}_1mhz_db"] = 20 * math.log10(interp_loglog(f, adm, f_hf)
+                                                  / interp_loglog(f, a, f_hf))
+    return figs
+
+
+def swing_edges(vid, vod, drop_db=6.0):
+    """The output levels, above and below balance, where the incremental gain d vod / d vid
+    (finite differences, at the midpoints of the sweep) has fallen drop_db from its value at
+    balance (vod = 0, interpolated). Returns (lo, hi, gain at balance)."""
+    if len(vid) < 5 or any(b <= a for a, b in zip(vid, vid[1:])):
+        raise MeasureError("swing: the input sweep is not increasing")
+    vm = [(a + b) / 2 for a, b in zip(vod, vod[1:])]
+    g = [(vod[i + 1] - vod[i]) / (vid[i + 1] - vid[i]) for i in range(len(vid) - 1)]
+    zc = [i for i in range(1, len(vm)) if vm[i - 1] < 0 <= vm[i]]
+    if len(zc) != 1:
+        raise MeasureError(f"swing: the output crosses balance {len(zc)} times rising, once is expected")
+    k = zc[0]
+    g0 = g[k - 1] + (g[k] - g[k - 1]) * (0 - vm[k - 1]) / (vm[k] - vm[k - 1])
+    if g0 <= 0:
+        raise MeasureError("swing: no positive gain at balance")
+    level = g0 * 10 ** (-drop_db / 20)
+
+    def walk(idx):
+        prev = None
+        for i in idx:
+            if g[i] < level:
+                if prev is None:
+                    raise MeasureError("swing: the gain is below the level at balance")
+                return vm[prev] + (vm[i] - vm[prev]) * (g[prev] - level) / (g[prev] - g[i])
+            prev = i
+        raise MeasureError(f"swing: the sweep ends before the gain falls {drop_db:g} dB")
+
+    hi = walk(range(k, len(g)))
+    lo = walk(range(k - 1, -1, -1))
+    return lo, hi, g0
+
+
+def swing(d):
+    """Differential output swing and slew rate on transistors, open loop (benches/swing.sp).
+    swing.dat (vid, vod): the output levels where the incremental gain has fallen 6 dB from
+    balance, each side; swing_vpp = twice the smaller of the two (the peak-to-peak of a signal
+    centred on balance). slew.dat: the slew rate as `slew` reads it (20-80% of each
+    limit-to-limit swing, the slower of rise and fall), and the limits themselves."""
+    p = os.path.join(d, "swing.dat")
+    tab = read_table(p)
+    lo, hi, g0 = swing_edges(column(tab, "vid", p), column(tab, "vod", p))
+    if hi <= 0 or lo >= 0:
+        raise MeasureError("swing: a 6 dB point lies on the wrong side of balance")
+    s = slew(d)
+    return {"swing_vpp": 2 * min(hi, -lo), "swing_hi_v": hi, "swing_lo_v": lo,
+            "gain_bal_db": 20 * math.log10(g0),
+            "slew_vpus": s["slew_vpus"], "slew_rise_vpus": s["slew_rise_vpus"],
+            "slew_fall_vpus": s["slew_fall_vpus"],
+            "clip_hi_v": s["vod_max"], "clip_lo_v": s["vod_min"]}
+
+
 BENCHES = {"ac": ac, "core_ac": core_ac, "loop": loop, "step": step, "cmstep": cmstep,
            "headroom": headroom, "startup": startup,
            "power": power, "trim": trim, "cal": cal, "slew": slew,
-           "model_ac": model_ac}
+           "model_ac": model_ac,
+           "noise": noise, "rejection": rejection, "swing": swing}
 
 
 def main(argv):

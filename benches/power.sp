@@ -26,7 +26,8 @@ Cfp outp inn 1p
 Cfn outn inp 1p
 Srp outn inp rstc 0 rsw
 Srn outp inn rstc 0 rsw
-Xbias vdd 0 ibias icore idac bias_mirror
+Xbias vdd 0 ibias icore iref bias_mirror
+Xref vdd 0 vcm iref idac trim_ref
 Xcore vdd 0 gp gn outp outn d1p d1n vcm icore cms cms ota_core
 Xdac vdd 0 idac d1p d1n calb t5b t4b t3b t2b t1b t0b trim_dac
 Xsw vdd 0 inp inn d1p d1n outp outn calb eqb gp gn vcm cal_switch

@@ -9,7 +9,8 @@
 Vvdd vdd 0 pwl(0 0 1u {vdd})
 Ibias vdd ibias 10u
 Vvcm vcm 0 0.6
-Xbias vdd 0 ibias icore idac bias_mirror
+Xbias vdd 0 ibias icore iref bias_mirror
+Xref vdd 0 vcm iref idac trim_ref
 * the core's neighbours as they load it after calibration: the trim DAC at code 0 (cal low),
 * the input series gates and equaliser of cal_switch (cal and eq low), the latch (clock low)
 Xdac vdd 0 idac d1p d1n 0 0 0 0 0 0 0 trim_dac

@@ -3,7 +3,7 @@
 
 Run by signoff as a command bench (signoff/pegged_ota.toml), from the project's root, once per
 corner, with SIGNOFF_DIR, SIGNOFF_HEADER (the corner's models, options, temperature and vdd)
-and SIGNOFF_NETLIST (every block the runs use: the extracted ota_core, bias_mirror, trim_dac,
+and SIGNOFF_NETLIST (every block the runs use: the extracted ota_core, bias_mirror, trim_ref, trim_dac,
 cal_switch, sa_latch). In SIGNOFF_DIR it
 
 1. simulates the blocks, one ngspice run after another (one thread each):

@@ -1,4 +1,4 @@
-* PeggedOffsetOTA: top netlist. The five analog blocks, cms joined to cmi, and the calibration
+* PeggedOffsetOTA: top netlist. The six analog blocks, cms joined to cmi, and the calibration
 * controller trim_sar, which runs in Icarus through ngspice's d_cosim. The deck that includes
 * this file defines the model `trim_sar_logic` (d_cosim, simulation="ivlng", the image built
 * by `make rtl`), because only the deck knows the project's path.
@@ -15,7 +15,9 @@
 + trim1 trim0
 
 * ---- analog blocks
-Xbias vdd vss ibias icore idac bias_mirror
+Xbias vdd vss ibias icore iref bias_mirror
+* the DAC's reference: a replica of the pair makes idac = gm_rep x V_R (V_R = a ratio of vcm)
+Xref vdd vss vcm iref idac trim_ref
 * core gates gp/gn are reached through cal_switch's series gates (open while cal)
 Xcore vdd vss gp gn outp outn d1p d1n vcm icore cms cms ota_core
 Xdac vdd vss idac d1p d1n calb t5b t4b t3b t2b t1b t0b trim_dac

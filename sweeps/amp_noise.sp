@@ -14,7 +14,8 @@
 Vvdd vdd 0 {vdd}
 Ibias vdd ibias 10u
 Vvcm vcm 0 0.6
-Xbias vdd 0 ibias icore idac bias_mirror
+Xbias vdd 0 ibias icore iref bias_mirror
+Xref vdd 0 vcm iref idac trim_ref
 Xdac vdd 0 idac d1p d1n 0 0 0 0 0 0 0 trim_dac
 Xsw vdd 0 inp inn d1p d1n outp outn vdd 0 gp gn vcm cal_switch
 Xlat vdd 0 outp outn 0 q sa_latch

@@ -5,7 +5,9 @@ A self-calibrating, fully differential two-stage Miller OTA on IHP SG13G2 (sg13_
 own input offset below 0.6 mV at every power-good: the amplifier serves as its own comparator
 preamplifier, each of six successive-approximation decisions is an integrating comparison
 (equalise, release, let the Miller integrator ramp for 500 ns, read the sign with a StrongARM
-latch), and a six-bit sign-magnitude current DAC injects the trim into the first stage. It is
+latch), and a six-bit sign-magnitude current DAC injects the trim into the first stage. The
+DAC's reference is a replica of the input pair driven by a fixed ratio of vcm, so the trim's
+LSB follows the pair's transconductance and a calibration holds as the die heats. It is
 the integrator amplifier of the switched-capacitor converter that reads thermal diodes and
 supply droop in an accelerator's power-management unit.
 
@@ -14,8 +16,8 @@ through ngspice's d_cosim, calibrating at every corner. The **OTA core is drawn*
 the kit's device generators (`layout/ota_core.tcl`: common-centroid input pair, interdigitated
 loads, second stages and Miller networks mirror-symmetric; 90.9 × 100.2 um), clean in KLayout
 DRC and netgen LVS, and simulated from its extracted netlist in every bench. The bias mirror,
-trim DAC, switches and latch stay schematics (with junction areas and estimated wire loads), as
-the specification has them. The amplifier has a **real-number SystemVerilog model** with its
+trim DAC, its reference (`trim_ref`), switches and latch stay schematics (with junction areas
+and estimated wire loads), as the specification has them. The amplifier has a **real-number SystemVerilog model** with its
 trim input (`model/pegged_ota_model.sv`), whose parameters come from block runs at each corner
 and whose settling is held to the extracted core's; the calibration logic has a self-checking
 bench around the model, a reset test and a pass through the kit's **stock OpenROAD flow**. The
@@ -25,8 +27,10 @@ datasheet is `doc/datasheet.md`. What is still open is listed in `signoff/pendin
 
 ```
  ibias (10 uA into the pin) -> bias_mirror --icore (sourced)--> ota_core <-- vcm (0.6 V)
-                                   `--idac (sourced)--> trim_dac --sinks--> d1p | d1n
-                                                          ^ trim[5:0]; half-unit cell while cal
+                                   `--iref (sourced)--> trim_ref <-- vcm
+                                      (replica of the pair, V_R = 2 vcm / 19)
+                                                          `--idac = gm_rep V_R--> trim_dac --sinks--> d1p | d1n
+                                                                   ^ trim[5:0]; half-unit cell while cal
  inp --1k (source)--+  cal_switch: series gates to the core's gates gp/gn,
  inn --1k (source)--+  open while cal (gp, gn tied to vcm); eq shorts d1p-d1n, outp-outn
                          |
@@ -40,7 +44,7 @@ datasheet is `doc/datasheet.md`. What is still open is listed in `signoff/pendin
                       `--> trim[5:0], done, cal, eq, lclk  (each through a kit buffer cell)
 ```
 
-Blocks, one file each: `spice/ota_core.sp`, `spice/bias_mirror.sp`, `spice/trim_dac.sp`,
+Blocks, one file each: `spice/ota_core.sp`, `spice/bias_mirror.sp`, `spice/trim_ref.sp`, `spice/trim_dac.sp`,
 `spice/cal_switch.sp`, `spice/sa_latch.sp`; the top netlist `spice/pegged_ota.sp`; the
 controller `rtl/trim_sar.sv` and its co-simulation wrapper `rtl/trim_sar_cosim.sv`; the core's
 layout script `layout/ota_core.tcl`; the model `model/pegged_ota_model.sv` (and the latch's
@@ -110,7 +114,8 @@ Review findings and their tests: `doc/review.md` and `doc/design_review.rst`.
 
 ## Commands
 
-    make          # build the logic for co-simulation, run the whole circuit calibrating at tt
+    make          # build the logic for co-simulation and the drawn core, run the whole circuit
+                  # calibrating at tt
     make test     # measurement tests, the layout from its script, `signoff run` on every
                   # configuration in signoff/, then signoff/pending
 
@@ -119,7 +124,8 @@ logic's bench and reset test), `make flow` (the logic through the stock OpenROAD
 yield` (the 500-draw calibration yield on the model, outside CI), `make datasheet` (the
 generated tables and the PNGs, from the run folders of `make test` and `make yield`), `make
 crossings` and `make cal-range` (outside CI, tables into the design notes), `make sizing` (gm/ID
-sweeps of sg13_lv behind the sizes). CI (`.ci/run`) installs what it uses and calls `make test`.
+sweeps of sg13_lv behind the sizes). CI (`.ci/run`) installs what it uses and runs both commands on its fresh clone: `make`, then
+`make test`.
 
 ## Tools the project needs
 

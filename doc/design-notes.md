@@ -828,3 +828,85 @@ mismatch (MSB-step sigma 0.033 LSB, trim_dac above), the half-unit cell at its m
 - `.noise` after a `save` list gave 'no data saved for Noise analysis'. Fix: no `save` line in
   the noise decks.
 - numpy 2 has no `np.trapz`; Icarus strings have no `getc()`. Fix: `np.trapezoid`, `substr()`.
+
+## Stage 4: trim_ref, the gm-tracking DAC reference
+
+**Why.** With the DAC's unit a flat copy of the bench current, the shift of a code grew as T:
+LSB 0.40 mV at -40 C, 0.515 mV at 27 C and 0.69 mV at 125 C (the `trim` bench, stage 3), while
+the raw offsets move by at most 0.12 mV over the range; calibrated at -40 C and read at 125 C the
+offset reached 1.49 mV at tt (review W1). `spice/trim_ref.sp` now makes the DAC's diode current
+from a replica of the input pair at about the pair's current per square, driven by a fixed
+V_R that is a ratio of vcm (review G1-G4): idac = I_T tanh(V_R / 2nU_T), about gm_rep x V_R.
+Topology: NMOS composite replica MA (gate vcm) / MB (gate vb = vcm - V_R); a PMOS composite diode
+P1 on MB's drain (I_B), its copy P2 onto MA's drain, a second PMOS composite diode P5 on MA's
+drain that takes the difference I_A - I_B at about P1's current per square (so both replica
+drains sit at vdd - Vsg, within 60 mV at every corner and temperature), and P6 copying the
+difference into the DAC's diode. bias_mirror's 2 uA branch that fed the DAC's diode now feeds
+the replica's tail (port `iref`). The DAC, its diode of 10.5 cells, its half cell and routing
+are unchanged.
+
+Figures below: scratch decks outside the project (the `trim` bench's DC loop with the extracted
+core of stage 3 and the schematic blocks, codes +31 and -31, at -40, 27 and 125 C set by
+`option temp` in one run; LSB = (Vos(+31) - Vos(-31)) / 62), read from ngspice's prints, not by
+the project's tested code; then the project's own benches as named.
+
+**Attempt 1** (V_R = vcm/19 = 31.6 mV from one of 19 rhigh units; replica bottoms 33.6u/8u, tops
+33.6u/1.4u; the tail three composite cells copying a composite diode): LSB at tt 0.438 / 0.457 /
+0.486 mV at -40 / 27 / 125 C, -4.2% / +6.3% against 27 C (the target is +-1.5%). Cause, read from
+the operating points with the core as its schematic: the core's own tail current falls with T
+(41.56 / 39.71 / 38.17 uA; a plain 12.5u/1.5u device copying a composite diode), while the
+composite tail of the replica held its current flat (6.12 / 6.17 / 6.28 uA), so I_T / I_tail moved
+-5.3% / +5.8%; the replica's gm/ID against the pair's stayed flat (0.879 / 0.885 / 0.887). A wider
+or narrower replica (inversion level x4 either way) moved the LSB's ends by under 1%.
+
+**Attempt 2** (the tail built as the core's: a composite 0.8u/1u + 1.6u/1u diode at 2 uA and a
+plain 2.2u/1.5u copy, the core's cells at the core's current per width): I_T / I_tail 0.1516 /
+0.1507 / 0.1499, flat. LSB +0.3% / +1.5% at tt, +0.4% / +1.8% at ss_cold, +0.2% / +1.6% at
+ff_cold: a bow, both ends above 27 C. Lengthening the replica's top (1.4 -> 6 um) levelled the
+ends at +0.7 / +1.0% (ss_cold), but over the six mismatch seeds the cold end reached +1.82%
+(ff_cold, seed 1). Cause: the tail mirror's small devices (sigma(dVth) about 3 mV, a current
+error near 5%, which scales with gm/ID and so moves about +-20% over the range): with the
+mismatch of trim_ref's tail devices switched off (the kit's per-instance `mm_ok=0`, scratch
+copy), seed 1 fell back onto the nominal curve. Quadrupling P1/P2's area did not change seed 1.
+
+**Attempt 3, kept** (V_R = 2 vcm/19 = 63.2 mV from two of 19 units; replica bottoms and tops
+23.4u/16u; the tail cells x4 in W and L, 6.4u/4u + 12.8u/4u diode and a plain 11.6u/6u copy,
+I_T 4.5 uA at tt). The replica's compression, about 7-8% at 27 C at 63 mV, goes as (300/T)^2 and
+is concave in T: it cancels most of attempt 2's convex bow (0.85% at 31.6 mV, under 0.2% here);
+the replica's long L sets the linear part (top 1.4 -> 16 um, bottom 8 -> 16 um: -2.6 / +3.5% to
+-0.3 / +1.1% at ff_cold), the tail current the LSB. Scratch runs, LSB at -40 / 27 / 125 C:
+
+| corner | nominal (mV) | change vs 27 C | six seeds: LSB at 27 C | six seeds: worst change |
+|---|---|---|---|---|
+| tt | 0.4605 / 0.4588 / 0.4583 | +0.37% / -0.11% | 0.452-0.473 mV | +0.95% (seed 2, -40 C) |
+| ss_cold (ss, 1.08 V) | 0.4638 / 0.4630 / 0.4628 | +0.17% / -0.04% | 0.456-0.477 mV | +0.69% (seed 2) |
+| ff_cold (ff, 1.32 V) | 0.4539 / 0.4522 / 0.4546 | +0.38% / +0.53% | 0.446-0.467 mV | +0.96% (seed 2) |
+
+Project benches on this tree (`signoff sim signoff/pegged_ota.toml BENCH`, extracted core):
+`trim` LSB 0.4588 (tt), 0.4638 (ss_cold), 0.4628 (ss_hot), 0.4539 (ff_cold), 0.4546 mV (ff_hot),
+range 14.07-14.38 mV (13.2 mV targeted; 12.42-21.31 mV with the flat reference); `power` 0.745 mW
+at tt (0.738 before; the replica's tail and idac add 6.4 uA, the DAC's units 0.9 uA less);
+`ac`, `loop`, `step`, `cmstep`, `headroom` and `startup` at tt as in stage 3 (67.8 dB, 57.3 MHz,
+pm 90.7 / 78.5 deg, 61.3 ns, 3 lobes; headroom 73.4 mV at ss_cold). The rows on the whole
+range over temperature and over the seeds are CI's (`drift`, `trim_range_mismatch`): see the
+datasheet.
+
+**Design failures, cause and fix.**
+- LSB -4% / +6% over -40..125 C (attempt 1): the replica's tail did not follow the core's tail,
+  whose ratio to its diode moves with T. Fix: the same cells at the same current per width.
+- LSB's temperature change spread over the seeds to +1.8% (attempt 2): the tail mirror's small
+  devices. Fix: every W and L of the tail cells x4 (sigma(dVth) down 4x), same ratios.
+- The tail copy drawn as two fingers (ng = 2, the same W) gave LSB -9% and -2.1% / +2.4% over
+  temperature at ss_cold, against one finger: the kit's model reads narrow-finger effects from
+  W / ng, so the copy no longer matched its one-finger diode cells. Fix: one finger, as swept;
+  the layout (stage 5) must keep the tail copy and its diode cells one finger each.
+- Divider on rppd (G1's alternative) sized out: 1 MOhm of rppd takes about 3800 um2, rhigh 740 um2;
+  ratio matching (a scratch pair of units, 40 draws): rhigh 1u x 39u 0.82% a unit, 2u x 78u
+  0.44%, rppd 1u x 200u 0.17%. rhigh 1u x 39u kept: V_R's sigma 0.6% from the two top units.
+
+**The DAC-diode fault (G5).** With the range at 14.1 mV, the stage-3 fault (one cell more in the
+DAC's diode, LSB x 0.913) leaves 12.886 mV at ff_hot, the worst corner (`signoff sim ... trim
+--corner ff_hot` on a patched copy): every row passes. It is re-aimed at a slip in trim_ref: the
+replica's low-side gates on the divider's first tap (r0) in place of vb
+(`tests/faults/ref_divider_wrong_tap.patch`): V_R halves, trim range 7.67 mV at ss_cold on a
+patched copy; the model's LSB moves with it.
