@@ -8,13 +8,25 @@
 //            model/yield_tb.sv model/pegged_ota_model.sv model/sa_latch_model.sv rtl/trim_sar.sv
 //   vvp -n yield_tb.vvp +draws=IN +out=OUT
 //
-// IN: one draw a line, "index vos voff" (volts; the raw offset at code 0, and the latch's
-// offset as sa_latch_model adds it at the amplifier's output); lines starting with # are
-// skipped. OUT: a header of # lines, then one line per draw, in order:
-//   index vos voff code t5 after_v done_ns status
+// IN: one draw a line, "index vos voff lsb_p lsb_n" (volts; the raw offset at code 0, the
+// latch's offset as sa_latch_model adds it at the amplifier's output, and this die's LSB for
+// positive and negative codes); lines starting with # are skipped, any other line that does
+// not hold five numbers stops the bench.
+//
+// The die's LSB: the model's LSB_P and LSB_N are parameters, fixed for the whole run (the
+// corner's nominal figures); the die's own are not. The model adds the trim as
+//   Vtrim + Vhalf = code * LSB(code's sign) + (cal ? (t5 ? -HALF * LSB_N : +HALF * LSB_P) : 0)
+// to its raw offset vos, so the bench feeds it vos + dtrim, where dtrim is that same sum
+// with (lsb_p - LSB_P) and (lsb_n - LSB_N) in place of the LSBs. The model's total offset is
+// then the die's, exactly: vos + code * lsb(code's sign) + the die's half cell while cal; a
+// die at the nominal LSBs has dtrim = 0. The code moves only while eq is high (trim_sar R5),
+// so dtrim's one extra delta cycle reaches no integration.
+//
+// OUT: a header of # lines, then one line per draw, in order:
+//   index vos voff lsb_p lsb_n code t5 after_v done_ns status
 //   code     signed trim code, t5 ? +mag : -mag (t5 apart: it tells -0 from +0)
-//   after_v  |vos + code * LSB|, with LSB_P for positive codes and LSB_N for negative ones
-//            (cal is low after done, so the half-unit cell is off)
+//   after_v  |vos + code * lsb|, with lsb_p for positive codes and lsb_n for negative ones
+//            (the die's; cal is low after done, so the half-unit cell is off)
 //   done_ns  done's rise less pg's rise
 //   status   ok; timeout (done not high within DONE_CYCLES clock rises of pg); xcode (the
 //            code holds X or Z at done). A failed draw is written, never dropped.
@@ -33,7 +45,7 @@ module yield_tb;
     parameter real SR_VPUS = 60.0;
     parameter real VOD_MAX = 1.0;
     parameter real VOD_MIN = -1.0;
-    parameter real LSB_P   = 0.45e-3;
+    parameter real LSB_P   = 0.45e-3;   // the model's (nominal); each die's comes with its draw
     parameter real LSB_N   = 0.45e-3;
     parameter real HALF    = 0.5;
     parameter real CIN_F   = 0.5e-12;
@@ -51,12 +63,27 @@ module yield_tb;
     logic [5:0] trim;
     logic       done, cal, eq, lclk;
     real        vos = 0.0, voff = 0.0, vod;
+    real        lsb_p = LSB_P, lsb_n = LSB_N;   // this die's LSBs
+    real        dtrim, vos_model;
+    integer     code_now;
+
+    // the die's trim less the model's (see the header): zero at the nominal LSBs
+    always @* begin
+        if ($isunknown(trim) || $isunknown(cal)) begin
+            dtrim = 0.0;
+        end else begin
+            code_now = trim[5] ? $signed({1'b0, trim[4:0]}) : -$signed({1'b0, trim[4:0]});
+            dtrim = ((code_now > 0) ? code_now * (lsb_p - LSB_P) : code_now * (lsb_n - LSB_N))
+                  + (cal ? (trim[5] ? -HALF * (lsb_n - LSB_N) : HALF * (lsb_p - LSB_P)) : 0.0);
+        end
+        vos_model = vos + dtrim;
+    end
 
     pegged_ota_model #(
         .A0(A0), .GBW_HZ(GBW_HZ), .FP2_HZ(FP2_HZ), .SR_VPUS(SR_VPUS), .VOD_MAX(VOD_MAX),
         .VOD_MIN(VOD_MIN), .LSB_P(LSB_P), .LSB_N(LSB_N), .HALF(HALF), .CIN_F(CIN_F),
         .DT_NS(DT_NS)
-    ) amp (.vid(0.0), .vos(vos), .trim(trim), .cal(cal), .eq(eq), .vod(vod));
+    ) amp (.vid(0.0), .vos(vos_model), .trim(trim), .cal(cal), .eq(eq), .vod(vod));
 
     sa_latch_model #(.VN_RMS(VN_RMS), .SEED(SEED)) lat (
         .vod(vod), .voff(voff), .lclk(lclk), .q(q));
@@ -80,7 +107,7 @@ module yield_tb;
     end
 
     integer  fin, fout, nread, idx, ndraw, nfail, k, code;
-    real     r_vos, r_voff, after;
+    real     r_vos, r_voff, r_lsb_p, r_lsb_n, after;
     realtime t_pg;
     string   fin_name, fout_name, status, line;
 
@@ -104,7 +131,7 @@ module yield_tb;
                   A0, GBW_HZ, FP2_HZ, SR_VPUS, VOD_MAX, VOD_MIN);
         $fdisplay(fout, "# LSB_P=%.9e LSB_N=%.9e HALF=%.6f DT_NS=%.3f VN_RMS=%.9e SEED=%0d",
                   LSB_P, LSB_N, HALF, DT_NS, VN_RMS, SEED);
-        $fdisplay(fout, "# index vos voff code t5 after_v done_ns status");
+        $fdisplay(fout, "# index vos voff lsb_p lsb_n code t5 after_v done_ns status");
         ndraw = 0;
         nfail = 0;
         while (!$feof(fin)) begin
@@ -112,7 +139,7 @@ module yield_tb;
             nread = $fgets(line, fin);
             if (nread <= 0 || line.len() == 0 || line.substr(0, 0) == "#" || line.substr(0, 0) == "\n")
                 continue;
-            if ($sscanf(line, "%d %f %f", idx, r_vos, r_voff) != 3) begin
+            if ($sscanf(line, "%d %f %f %f %f", idx, r_vos, r_voff, r_lsb_p, r_lsb_n) != 5) begin
                 $display("yield_tb: unreadable line in %s: %s", fin_name, line);
                 $fatal(1);
             end
@@ -120,8 +147,14 @@ module yield_tb;
             @(negedge clk);
             pg = 1'b0;
             repeat (PG_LOW_CYCLES) @(negedge clk);
-            vos  = r_vos;
-            voff = r_voff;
+            if (!(r_lsb_p > 0.0) || !(r_lsb_n > 0.0)) begin
+                $display("yield_tb: an LSB is not positive in %s: %s", fin_name, line);
+                $fatal(1);
+            end
+            vos   = r_vos;
+            voff  = r_voff;
+            lsb_p = r_lsb_p;
+            lsb_n = r_lsb_n;
             #(TCLK_NS / 4.0);
             pg     = 1'b1;
             t_pg   = $realtime;
@@ -141,11 +174,12 @@ module yield_tb;
                 status = "xcode";
             end else begin
                 code  = trim[5] ? $signed({1'b0, trim[4:0]}) : -$signed({1'b0, trim[4:0]});
-                after = r_vos + ((code > 0) ? code * LSB_P : code * LSB_N);
+                after = r_vos + ((code > 0) ? code * r_lsb_p : code * r_lsb_n);
                 if (after < 0.0) after = -after;
             end
             if (status != "ok") nfail = nfail + 1;
-            $fdisplay(fout, "%0d %.9e %.9e %0d %0d %.9e %.3f %s", idx, r_vos, r_voff, code,
+            $fdisplay(fout, "%0d %.9e %.9e %.9e %.9e %0d %0d %.9e %.3f %s", idx, r_vos, r_voff,
+                      r_lsb_p, r_lsb_n, code,
                       (trim[5] === 1'b1) ? 1 : 0, after,
                       (t_done < t_pg) ? -1.0 : (t_done - t_pg), status);
             ndraw = ndraw + 1;

@@ -5,11 +5,13 @@ CI's calibrations see the kit's mismatch only (raw offsets under 0.7 mV, codes -
 MSB decisions and the ends of the +/-12 mV range are never calibrated there. This run plants a
 deliberate test offset of about +10.8 mV and -10.8 mV (tests/cases/offset_skew_pos.patch and
 offset_skew_neg.patch, each a width skew of one input device of spice/ota_core.sp) in a copy
-of the project, and calibrates it at ss_cold and ss_hot, the two ends of the LSB.
+of the project, and calibrates it at ss_cold and ss_hot, the slow corner at both ends of the
+temperature range (the LSB's two ends while the DAC's unit was a flat current; with trim_ref's
+flat LSB these offsets take codes near +-23 at both).
 
 For each sign: copy the tree's files (tracked and untracked, not ignored; as they stand in the
 working tree) and build/rtl into build/cal-range/SIGN/, apply the patch (patch -p1), then run
-in the copy, one ngspice thread a run, at most three at once:
+in the copy, one ngspice thread a run, at most two at once (the machine is shared):
     signoff sim signoff/pegged_ota.toml cal  --corner C --schematic --samples 0 -j 1
     signoff sim signoff/pegged_ota.toml trim --corner C --schematic -j 1
 (--samples 0: the nominal run, no mismatch draw; trim gives the LSB, hence the nearest code).
@@ -39,6 +41,7 @@ CORNERS = ["ss_cold", "ss_hot"]
 # locked rows (signoff/pegged_ota.limits.toml): offset_cal <= 0.6 mV, done_time <= 12 us
 OFFSET_MAX_MV = 0.6
 DONE_MAX_US = 12.0
+JOBS = 2                   # simulations at once
 
 
 def make_copy(sign, patch):
@@ -82,7 +85,7 @@ def main():
             errors.append(f"{sign}: {e}")
     jobs = [(s, b, c) for b in ("cal", "trim") for s, _, _ in SIGNS if s in copies for c in CORNERS]
     res = {}
-    with cf.ThreadPoolExecutor(max_workers=3) as ex:
+    with cf.ThreadPoolExecutor(max_workers=JOBS) as ex:
         futs = {ex.submit(run, copies[s], b, c): (s, b, c) for s, b, c in jobs}
         for fu in cf.as_completed(futs):
             k = futs[fu]
