@@ -46,7 +46,8 @@ CORE_RUN = os.path.join(ROOT, "build", "signoff", "ota_core")
 YIELD = os.path.join(ROOT, "build", "yield", "yield.json")
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 
-EXT = "extracted core; bias, DAC, switch, latch schematic"
+EXT = "extracted core; bias, reference, DAC, switch, latch schematic"
+NOISE = EXT + "; estimate from .noise"
 COSIM = EXT + "; trim_sar RTL co-simulated"
 # row -> (source, bench that printed it), in the specification's order, then the project's own
 ROWS = [
@@ -62,7 +63,18 @@ ROWS = [
     ("sar_route", "trim_sar after the stock flow, routed", "sar_flow"),
     ("offset_cal_stretch", COSIM, "cal"), ("offset_before", COSIM, "cal"),
     ("nondominant_pole", EXT, "ac"), ("cm_settle", EXT, "cmstep"),
+    ("trim_range_mismatch", EXT, "trim"), ("offset_drift", EXT, "drift"),
+    ("lsb_tempco", EXT, "drift"), ("offset_drift_10mv", EXT, "drift"),
+    ("noise_1khz", NOISE, "noise"), ("noise_1mhz", NOISE, "noise"),
+    ("noise_integrated", NOISE, "noise"), ("psrr_dc", EXT, "rejection"),
+    ("psrr_1mhz", EXT, "rejection"), ("cmrr_dc", EXT, "rejection"), ("cmrr_1mhz", EXT, "rejection"),
+    ("slew_rate", EXT, "swing"), ("output_swing", EXT, "swing"),
 ]
+# rows with no limit (reported): which end is the worst (signoff's own table shows the first
+# run's value for them)
+REPORTED_WORST = {"offset_before": max, "offset_drift_10mv": max, "noise_1khz": max,
+                  "noise_1mhz": max, "noise_integrated": max, "psrr_dc": min, "psrr_1mhz": min,
+                  "cmrr_dc": min, "cmrr_1mhz": min, "slew_rate": min, "output_swing": min}
 
 
 class DataError(Exception):
@@ -109,7 +121,11 @@ def fmt(x):
     return f"{x:.3g}"
 
 
-def worst(vals, lo, hi):
+def worst(vals, lo, hi, name=None):
+    if lo is None and hi is None and name is not None:
+        if name not in REPORTED_WORST:
+            raise DataError(f"reported row {name} has no worst direction in REPORTED_WORST")
+        return REPORTED_WORST[name](vals, key=lambda v: v[1])
     if hi is not None and lo is None:
         return max(vals, key=lambda v: v[1])
     if lo is not None and hi is None:
@@ -152,7 +168,7 @@ def results_table(vals, core_vals, lim, report):
             limit += " (stretch)"
         if name not in vals:
             raise DataError(f"row {name} has no value in the CI run")
-        where, v, u = worst(vals[name], lo, hi)
+        where, v, u = worst(vals[name], lo, hi, name)
         ok = all((lo is None or x >= lo) and (hi is None or x <= hi) for _, x, _ in vals[name])
         met = "yes" if ok else ("no (stretch)" if stretch else "**no**")
         if lo is None and hi is None:
