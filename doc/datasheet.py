@@ -10,6 +10,9 @@ Writes, each between its markers '<!-- generated: NAME -->' and '<!-- end: NAME 
                        model            the model's parameters per corner and its settling
                        logic            the logic's bench, reset test and flow figures
                        yield            the 500-draw calibration yield (make yield)
+                       drift            the offset over temperature after one calibration and
+                                        the LSB at -40, 27 and 125 C (CI's `drift` runs)
+                       views            noise, PSRR, CMRR, slew rate and output swing per corner
 and the plots
     doc/ac_tt.png          open-loop Bode plot of the extracted core at tt (CI's `ac` run)
     doc/step_tt.png        the 0.4 V step at tt: extracted core (CI's `step`) and model (`model`)
@@ -293,6 +296,73 @@ def logic_table(vals):
 ROWS_BENCH = {name: bench for name, _, bench in ROWS}
 
 
+def runs_of(bench, corner):
+    """The run folders of a bench at a corner: the nominal run and its mismatch samples."""
+    base = os.path.join(RUN, "spec", bench)
+    if not os.path.isdir(base):
+        raise DataError(f"missing {os.path.relpath(base, ROOT)} (run `make test` first)")
+    names = sorted(d for d in os.listdir(base) if d == corner or d.startswith(corner + "_sample_"))
+    if not names:
+        raise DataError(f"no {bench} run at {corner} in {os.path.relpath(base, ROOT)}")
+    return [os.path.join(base, d) for d in names]
+
+
+DRIFT_CORNERS = ["tt", "ss_cold", "ff_cold"]
+
+
+def drift_table():
+    out = ["| process, supply | runs | LSB −40 / 27 / 125 C, mV | LSB change, worst % | "
+           "offset read at another temperature, worst mV (seeds, ±5 mV) | the same, ±10 mV |",
+           "|---|---|---|---|---|---|"]
+    for c in DRIFT_CORNERS:
+        figs = [post_figures(os.path.join(d, "command.log")) for d in runs_of("drift", c)]
+        lsb = {t: [f[f"lsb_{t}_mv"] for f in figs] for t in ("m40", "27", "125")}
+        rng = " / ".join(f"{min(v):.4f}–{max(v):.4f}" for v in lsb.values())
+        out.append(f"| {c} | {len(figs)} | {rng} | {max(f['lsb_tc_pct'] for f in figs):.2f} | "
+                   f"{max(f['offset_mv'] for f in figs):.3f} | "
+                   f"{max(f['offset_10mv_mv'] for f in figs):.3f} |")
+    out.append("")
+    out.append("CI's `drift` runs (benches/drift.py; build/signoff/pegged_ota/spec/drift/CORNER*/"
+               "command.log), the nominal run and six fixed-seed mismatch samples at each process "
+               "and supply: tt at 1.2 V, ss_cold's process at 1.08 V, ff_cold's at 1.32 V, each at "
+               "−40, 27 and 125 C in one run. Extracted core; bias, reference, DAC and switch "
+               "schematic. For each raw offset (the sample's own, and temperature-flat bench "
+               "offsets of ±5 and ±10 mV) the nearest code is found at each temperature and read at "
+               "all three; the worst magnitude is printed. The LSB is the mean step over ±31.")
+    return "\n".join(out)
+
+
+def views_table():
+    out = ["| corner | noise 1 kHz nV/√Hz | noise 1 MHz nV/√Hz | noise 1 Hz–UGB uV rms | "
+           "PSRR DC / 1 MHz dB (least of the seeds) | CMRR DC / 1 MHz dB (least) | "
+           "slew V/us (slower edge) | swing V p-p diff. |", "|---|---|---|---|---|---|---|---|"]
+    for c in CORNERS:
+        nz = post_figures(os.path.join(RUN, "spec", "noise", c, "post.log"))
+        sw = post_figures(os.path.join(RUN, "spec", "swing", c, "post.log"))
+        rj = [post_figures(os.path.join(d, "post.log")) for d in runs_of("rejection", c)
+              if "_sample_" in d]
+        if not rj:
+            raise DataError(f"no rejection samples at {c}")
+        least = {k: min(f[k] for f in rj) for k in ("psrr_dc_db", "psrr_1mhz_db", "cmrr_dc_db",
+                                                    "cmrr_1mhz_db")}
+        out.append(f"| {c} | {nz['vn_1khz_nv']:.1f} | {nz['vn_1mhz_nv']:.2f} | "
+                   f"{nz['vn_1hz_ugb_uv']:.1f} | {least['psrr_dc_db']:.1f} / "
+                   f"{least['psrr_1mhz_db']:.1f} | {least['cmrr_dc_db']:.1f} / "
+                   f"{least['cmrr_1mhz_db']:.1f} | {sw['slew_vpus']:.1f} | {sw['swing_vpp']:.2f} |")
+    out.append("")
+    out.append("CI's `noise`, `rejection` and `swing` runs (build/signoff/pegged_ota/spec/BENCH/"
+               "CORNER*/post.log); extracted core, other blocks schematic, open loop with the `ac` "
+               "bench's loads and DC servo. Noise: an estimate from `.noise` (ngspice has no "
+               "periodic noise analysis), the amplifier's own, referred to its input pins (the 1 "
+               "kOhm source resistors noiseless; they add 5.8 nV/√Hz at 27 C), integrated from 1 Hz "
+               "to the same run's UGB. PSRR and CMRR: the differential gain over the path from vdd "
+               "and from the input common mode to the differential output, the least over six "
+               "fixed-seed mismatch samples (nominal devices show none). Slew: open-loop overdrive, "
+               "20–80% of the swing. Swing: where the open-loop incremental gain has fallen 6 dB, "
+               "the smaller side doubled.")
+    return "\n".join(out)
+
+
 def yield_table():
     with open(need(YIELD)) as f:
         y = json.load(f)
@@ -480,6 +550,8 @@ def main():
     splice("doc/datasheet.md", "model", model_table())
     splice("doc/datasheet.md", "logic", logic_table(vals))
     splice("doc/datasheet.md", "yield", yield_table())
+    splice("doc/datasheet.md", "drift", drift_table())
+    splice("doc/datasheet.md", "views", views_table())
     ac_plot()
     step_plot()
     cal_plot()

@@ -6,10 +6,12 @@ for the integrator of a switched-capacitor converter. It gives at least 60 dB an
 9 us: with its inputs disconnected and its gates tied to vcm, the amplifier integrates its own
 offset for one clock period, a StrongARM latch reads the sign, and a successive-approximation
 controller sets a six-bit sign-magnitude current DAC that injects the trim into the first stage.
-The code then holds until the next power-good.
+The code then holds until the next power-good. The DAC's reference is a replica of the input
+pair driven by a fixed ratio of vcm (`spice/trim_ref.sp`), so the trim's LSB follows the pair's
+transconductance: the calibration made at power-up holds as the die heats.
 
 Every figure below names its source — **extracted** (the OTA core's extracted layout with the
-bias mirror, DAC, switch and latch as schematics), **model** (the real-number model,
+bias mirror, DAC reference, DAC, switch and latch as schematics), **model** (the real-number model,
 `model/pegged_ota_model.sv`), **RTL** (the controller in Icarus) or **flow** (the controller
 after the kit's stock OpenROAD flow) — and the run that made it. The tables between the
 `generated` markers are written by `doc/datasheet.py` (`make datasheet`) from the run folders
@@ -26,7 +28,7 @@ the tables.
 | clk | input | 2 MHz, 0/vdd, duty 40–60%; both edges used; needed only while calibrating |
 | pg | input | power-good, active high, 0/vdd; low resets the controller (the code is kept), the rise starts a calibration |
 | inp, inn | input | differential input through 1 kOhm per side, 0.6 V common mode; disconnected from the core's gates while calibrating |
-| outp, outn | output | differential output, 0.6 V common mode, 1 pF per side; differential swing see the model table (about ±0.9 V at 1.08 V) |
+| outp, outn | output | differential output, 0.6 V common mode, 1 pF per side; differential swing: `output_swing` and the views table below |
 | done | output | high when the code is valid; low while pg is low and while calibrating |
 | trim5 … trim0 | output | the code, sign-magnitude: trim5 the sign (1: positive code, raises the offset by code × LSB), trim4..0 the magnitude |
 
@@ -90,12 +92,16 @@ Counted in rising clk edges after pg's rise (rtl/trim_sar.sv):
 Run: `.ci/run` on a clean clone of 60f85a7 (7 min 7 s): `signoff run signoff/pegged_ota.toml` (build/signoff/pegged_ota/spec/values.csv) and `signoff run signoff/ota_core.toml`; all 21 source files that signoff lists as the runs' inputs equal this tree's (60f85a7); no file of the design, its benches, model, logic, layout script or configurations (spice, benches, model, rtl, tb, flow, layout, signoff, tests, Makefile) differs from 60f85a7. Verdicts: pegged_ota SIGNOFF PASS, ota_core SIGNOFF PASS. Planted faults: sar_magnitude_wrong_compare caught (by spec:sar_bench); dac_diode_extra_cell caught (by spec:trim_range); dac_sign_swapped caught (by spec:function_tt); pair_drain_wrong_side caught (by lvs:ota_core).
 <!-- end: results -->
 
-Sources: "extracted core; bias, DAC, switch, latch schematic" is the whole circuit on
+Sources: "extracted core; bias, reference, DAC, switch, latch schematic" is the whole circuit on
 transistors with the OTA core's extracted layout (Magic, capacitance only) and the other blocks
 as schematics with junction areas and estimated wire loads; signoff's own table calls such
 rows "met on the schematic" because not every block is drawn. `core_ugbw` is the core alone.
 The mismatch rows (`offset_cal`, `done_time`, `offset_before`, the stretch row) run six fixed
-seeds at each corner, `function_tt` and `function` three.
+seeds at each corner, `function_tt` and `function` three; `trim_range_mismatch` and the
+rejection rows six at each corner; `offset_drift`, `lsb_tempco` and `offset_drift_10mv` six at
+each process and supply (tt, ss_cold, ff_cold), each run sweeping −40, 27 and 125 C. Rows with
+no limit are reported and never gate; their worst figure is the least (rejection, slew, swing)
+or the largest (noise, offsets) over the runs.
 
 ## Figures against corner and temperature
 
@@ -112,11 +118,30 @@ seeds at each corner, `function_tt` and `function` three.
 Corners: tt 1.2 V 27 C; ss_cold 1.08 V −40 C; ss_hot 1.08 V 125 C; ff_cold 1.32 V −40 C; ff_hot 1.32 V 125 C. Extracted core, other blocks schematic; CI's `ac`, `loop`, `step` and `trim` runs (build/signoff/pegged_ota/spec/BENCH/CORNER/post.log).
 <!-- end: corners -->
 
-The trim range grows with temperature: the DAC's unit current is a fixed fraction of the bias
-(flat reference) while the input pair's gm falls as the die heats, so the LSB (shift per unit)
-is about 0.40 mV cold and 0.68–0.69 mV hot. The binding limit is the range at the cold corners
-(at least 12 mV); the half LSB hot (about 0.34 mV) is what the stretch row (0.3 mV) meets or
-misses.
+The trim range no longer grows with temperature: the DAC's unit current is the output of a
+replica of the input pair (`trim_ref`) at the pair's inversion level, driven by 2 vcm / 19, so
+it falls as the pair's gm falls. Until stage 3 the unit was a flat copy of the bias and the LSB
+ran from 0.40 mV cold to 0.69 mV hot; half an LSB hot (0.34 mV) then missed the 0.3 mV stretch.
+
+## Offset over temperature after one calibration
+
+The calibration is made at the temperature of power-up; the die then heats. The `drift` bench
+calibrates (the nearest code, as the `cal` bench shows calibration lands on) at each of −40,
+27 and 125 C and reads the offset at the other two. Rows `offset_drift` (≤ 0.6 mV) and
+`lsb_tempco` (≤ 1.5%) of the project's own; ±10 mV raw offsets are reported.
+
+<!-- generated: drift -->
+<!-- end: drift -->
+
+With the flat reference of stage 3, calibrated at −40 C and read at 125 C the offset reached
+1.49 mV at tt (2 of 6 seeds over 0.6 mV; runs outside the project on the landed tree).
+
+## Noise, supply and common-mode rejection, slew rate and output swing
+
+Reported figures, no limit (the rows `noise_*`, `psrr_*`, `cmrr_*`, `slew_rate`, `output_swing`).
+
+<!-- generated: views -->
+<!-- end: views -->
 
 ## Offset before and after calibration
 
@@ -160,7 +185,8 @@ doc/yield.md records.
 
 `power` row above: the supply power at typical (1.2 V, 27 C) at the amplifier's linear
 operating point in the specified feedback, at codes +31, −31 and 0, the worst printed; it
-includes the 10 uA bias and the DAC's diode current. The clock and logic add only switching
+includes the 10 uA bias, the reference's replica (its tail and output, about 6.4 uA at tt)
+and the DAC's diode current. The clock and logic add only switching
 power while calibrating.
 
 ## The real-number model
@@ -170,7 +196,7 @@ gain-bandwidth product GBW), the non-dominant pole p2, a slew limit (the pair's 
 saturates as tanh), the output swing, the input offset and the trim input (code × LSB, the
 half-unit cell while cal), with eq and cal as the circuit has them. Its header states each
 equation. The `model` bench takes its parameters at each corner from its own runs of the blocks
-(extracted core, schematic bias, DAC, switch, latch), runs the model in Icarus on the specified
+(extracted core, schematic bias, reference, DAC, switch, latch), runs the model in Icarus on the specified
 0.4 V step in unity-gain capacitive feedback, simulates the same step on the core in the same
 command, and compares their 0.1% settling times (`model_settling`, at most 15%).
 
@@ -240,6 +266,7 @@ The drawn OTA core (layout/ota_core.tcl, 90.9 × 100.2 um):
 ## What is not covered
 
 What is still open stands in `signoff/pending`, which CI prints: the chopped background trim
-(a later stage), the stretch row's misses, and the latch's input capacitance against the plan's
-20 fF. The DAC, switch, latch and bias are not drawn; their rows are judged with estimated wire
-loads.
+(a later stage) and the latch's input capacitance against the plan's 20 fF. The DAC, its
+reference, the switch, latch and bias are not drawn; their rows are judged with estimated wire
+loads. Noise is an estimate from `.noise`; the calibration's decisions on transistors are
+noiseless (ngspice's devices are silent in transient).

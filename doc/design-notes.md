@@ -917,3 +917,47 @@ DAC's diode, LSB x 0.913) leaves 12.886 mV at ff_hot, the worst corner (`signoff
 replica's low-side gates on the divider's first tap (r0) in place of vb
 (`tests/faults/ref_divider_wrong_tap.patch`): V_R halves, trim range 7.67 mV at ss_cold on a
 patched copy; the model's LSB moves with it.
+
+## Stage 4: the drift bench and the datasheet's views
+
+**`drift`** (benches/drift.py, a command bench at tt, ss_cold and ff_cold, nominal and six
+seeds): the `trim` bench's DC unity-gain loop with a temperature-flat bench source in series
+with the inp side. Each evaluation is a DC sweep of that source at one code and one temperature
+(`option temp`, checked on a thermometer resistor in the deck), so one analysis gives the
+sample's own raw offset and the +-5 and +-10 mV cases. At each of -40, 27 and 125 C: codes 0 and
++-31 give the LSB; from round(-vos0 / LSB) the search walks to the neighbour while the offset
+falls; the chosen code is then read at all three temperatures. 51-56 evaluations in two or
+three ngspice runs, 31-43 s a run.
+Traps met, cause and fix:
+- Newton could not move from one code's operating point to the next (no convergence in 400
+  iterations): every code needs a fresh operating point. ngspice's gmin stepping took 700-900
+  iterations (2-3 s each), source stepping about 190 (0.65 s), agreeing to 3e-11 V. Fix: source
+  stepping alone.
+- One operating point (ss_cold sample 2, -40 C, code -31) failed source stepping, and the
+  10 us transient fallback then stopped on 'timestep too small' after 70 s. Fix: each sweep starts
+  at a throwaway point (-15 mV), the only point where the transient fallback is accepted, with
+  the fallback shortened to 100 ns; any evaluation with other trouble is rerun with gmin
+  stepping first (matched the source-stepped results to 5 nV in a separate check).
+- A transient from code 3 to 31 at tt was still 44 uV short of its DC value after 1 us, so the
+  bench reads DC sweeps, not a transient.
+- Each later ngspice run of a sample repeats code 0 at 27 C and must match the first run to 1 uV
+  (the same mismatch draw).
+The worst case in the helper's runs (tt, seed 6, the -5 mV case: code +11 at -40 and 27 C, +12 at
+125 C, read at -40 C: 0.436 mV) is set by the raw offset's own drift (0.19 mV over the range for
+that seed) and half an LSB, not by the LSB's temperature change (0.87% there).
+
+**`noise`, `rejection`, `swing`** (plain decks, the `ac` bench's circuit, loads and DC servo):
+- noise: `.noise v(outp,outn)` from 1 Hz to 1 GHz, the 1 kOhm source resistors noiseless
+  (`noisy=0`, checked on a divider), integrated from 1 Hz to the same run's UGB as a power law
+  between points (exact for white and 1/f); an estimate from `.noise`.
+- rejection: three `ac` runs on one operating point, each switching on one source (differential
+  input, vdd, input common mode) with `alter @v[acmag]`; read at 1 Hz and 1 MHz. Nominally
+  145 dB PSRR and 160 dB CMRR at DC at tt (a symmetric circuit), so the rows run over the six
+  seeds at every corner.
+- swing: a DC sweep of the differential input over +-1.6 mV (the gain's 6 dB points lie at
+  0.37-0.51 mV of input), and model/slew.sp's +-0.2 V overdrive for the slew rate. First cut took
+  58 s at tt (+-4 mV in 4001 points, 1 ns largest step); +-1.6 mV in 1601 points and a 2 ns step
+  take 31-42 s and moved the slew by 0.005 V/us. The transient started from the source's dc
+  value, not its PWL start ('dc value used for op'): the dc value is now the PWL's start.
+- signoff's own table shows the first run's value for a row with no limit; the datasheet's
+  generator picks the worst itself (the least rejection, slew and swing, the largest noise).
