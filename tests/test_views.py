@@ -13,13 +13,7 @@ sys.path.insert(0, os.path.join(HERE, "..", "benches"))
 import measure as m  # noqa: E402
 
 
-def write(d, name, cols):
-    names = list(cols)
-    n = len(cols[names[0]])
-    with open(os.path.join(d, name), "w") as f:
-        f.write(" ".join(names) + "\n")
-        for i in range(n):
-            f.write(" ".join(f"{cols[k][i]:.12e}" for k in names) + "\n")
+from test_measure import write  # noqa: E402  (the data-file writer the measurement tests share)
 
 
 def logspace(a, b, per_dec=20):
