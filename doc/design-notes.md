@@ -847,7 +847,7 @@ V_R that is a ratio of vcm (review G1-G4): idac = I_T tanh(V_R / 2nU_T), about g
 Topology: NMOS composite replica MA (gate vcm) / MB (gate vb = vcm - V_R); a PMOS composite diode
 P1 on MB's drain (I_B), its copy P2 onto MA's drain, a second PMOS composite diode P5 on MA's
 drain that takes the difference I_A - I_B at about P1's current per square (so both replica
-drains sit at vdd - Vsg, within 60 mV at every corner and temperature), and P6 copying the
+drains sit at vdd - Vsg: da - db -19 to +49 mV over -40..125 C at tt, ss_cold and ff_cold), and P6 copying the
 difference into the DAC's diode. bias_mirror's 2 uA branch that fed the DAC's diode now feeds
 the replica's tail (port `iref`). The DAC, its diode of 10.5 cells, its half cell and routing
 are unchanged.
@@ -961,3 +961,22 @@ that seed) and half an LSB, not by the LSB's temperature change (0.87% there).
   value, not its PWL start ('dc value used for op'): the dc value is now the PWL's start.
 - signoff's own table shows the first run's value for a row with no limit; the datasheet's
   generator picks the worst itself (the least rejection, slew and swing, the largest noise).
+
+## Stage 4: what the reference changed, row by row
+
+Worst figures over the rows' corners and seeds. Stage 3: the CI run of 60f85a7 (flat DAC
+reference). Stage 4: `.ci/run` on a clean clone of 5e31348 (`trim_ref`). Both on the extracted
+core with the other blocks schematic.
+
+| row | stage 3 | stage 4 | why it moved |
+|---|---|---|---|
+| dc_gain, ugbw, pm_diff, pm_cm, settling, headroom, startup, nondominant_pole, cm_settle, model_settling | 62.61 dB, 37.47 MHz, 87.73 / 59.03 deg, 89.49 ns, 73.41 mV, 1.191 us, 3.152, 3 lobes, 12.33% | the same to the printed digits | the DAC's idle current into d1p/d1n changed by under 1 uA a side |
+| power | 0.7381 mW | 0.7451 mW | the replica's tail (4.5 uA) and its output mirror, less 0.9 uA in the DAC's units |
+| trim_range | 12.42 mV (ss_cold) | 14.07 mV (ff_cold) | LSB 0.454-0.464 mV at every corner, was 0.40 cold to 0.69 mV hot |
+| trim_range_mismatch (new) | — | 13.73 mV (ff_cold, sample 5) | the replica, divider and tail mirror now set part of the LSB (G3) |
+| offset_cal, function | 0.3325 mV (ss_hot, sample 1) | 0.2253 mV (ff_hot, sample 4) | half an LSB hot fell from 0.34 to 0.23 mV |
+| function_tt | 0.2306 mV | 0.1748 mV | the same |
+| offset_cal_stretch (0.3 mV) | missed in 2 of 30 | met in 30 of 30 | the same |
+| done_time | 8.602 us | 8.602 us | — |
+| offset_before (reported) | 1.925 mV | 2.309 mV | trim_ref's devices now draw mismatch too and come first in the netlist, so each seed's draws for the other blocks moved: the seeds are other dies |
+| offset_drift, lsb_tempco (new) | 1.49 mV (W1, outside the project) | 0.436 mV, 0.996% | the reference |

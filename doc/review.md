@@ -2,11 +2,12 @@
 
 Each finding of the plan's design review (R1–R7), of the second review of the plan (S1, S2;
 `doc/design_review.rst`), of the stage-1 review (V1–V5) and of the second round of the plan's
-review for stages 2 and 3 (F1–F5), and the planted faults, with the test or run that covers it
-here and its status. "CI run" is
+review for stages 2 and 3 (F1–F5), of the review of stage 3 (W1–W3) and of the third round of
+the plan's review for stages 4 and 5 (G1–G5), and the planted faults, with the test or run that
+covers it here and its status. "CI run" is
 `signoff run signoff/pegged_ota.toml` as `make test` runs it (here: `.ci/run` on a clean clone
 of this stage's tree); in it the OTA core is its **extracted** layout (capacitance only) and the
-other blocks are schematics with estimated wire loads (signoff's table calls such rows "met on
+other blocks (bias mirror, DAC reference, DAC, switches, latch) are schematics with estimated wire loads (signoff's table calls such rows "met on
 the schematic", since not every block is drawn). Figures are the worst over the corners and
 mismatch samples that the row names.
 
@@ -15,7 +16,7 @@ mismatch samples that the row names.
 | R1 — bias direction and DAC sign chain | `trim` prints the signed shifts at +31 and −31 apart (`shift_pos_mv`, `shift_neg_mv`) at all five corners; `function_tt` fails if the sign is wrong; the planted fault `tests/faults/dac_sign_swapped.patch` swaps the DAC's sign routing and must fail `spec:function_tt` | met: a positive code raises the offset at every corner, shifts +12.42/−12.42 mV (ss_cold, ff_cold) to +21.31/−21.31 mV (ss_hot); the fault is caught (`faults` check of the CI run) |
 | R2 — no CM loop break outside the core | `ota_core` has pins `cms` and `cmi`, joined in `pegged_ota` and every bench but `loop`, where Tian's probe sits between them; `loop` prints `pm_cm_deg` and the CM crossover `fc_cm_mhz`; both are labelled pins of the drawn core | met, extracted core: pm_cm ≥ 59.0 deg (ff_hot), CM crossover 5.0–9.9 MHz |
 | R3 — bandwidth target set at tt | `ac` and `loop` at all five corners; the non-dominant pole from the core's own transfer (`ac.p2_ratio`, row `nondominant_pole`, V1) | met, extracted core: UGB 37.47 MHz at ss_hot, 80.1 MHz at ff_cold; p2 ≥ 3.15× the core's UGB (ff_cold); pm_diff ≥ 87.7 deg |
-| R4 — trim LSB follows kT/q | `trim` at all corners prints range and LSB; `cal` over 6 seeds at every corner (`offset_cal`) | met: range ≥ 12.415 mV (ss_cold), LSB 0.688 mV at ss_hot (half 0.344 mV); offset after calibration ≤ 0.332 mV over 30 draws (CI run, extracted core); the 0.3 mV stretch missed in 2 of 30, as the plan expected (`signoff/pending`) |
+| R4 — trim LSB follows kT/q | `trim` at all corners prints range and LSB; `cal` over 6 seeds at every corner (`offset_cal`); since stage 4 the DAC's reference tracks the pair's gm (`trim_ref`, W1) | met: with the flat reference (stages 1–3) range ≥ 12.415 mV, LSB 0.688 mV at ss_hot, the 0.3 mV stretch missed in 2 of 30; with `trim_ref` (CI run of stage 4) LSB 0.4539–0.4638 mV over the five corners, range ≥ 14.071 mV (ff_cold), offset after calibration ≤ 0.225 mV over 30 draws, the stretch met at every corner |
 | R5 — two cycles a decision | `cal.t_done_us` at every corner (`done_time`), cycle-counted schedule in `rtl/trim_sar.sv`; the logic's bench `sar_tb` (row `sar_bench`) at 40, 50 and 60% clock duty checks done within 12 us of pg in every calibration | met: 8.60 us at every corner and seed (transistors); at most 8.99 us over 407 calibrations of `sar_tb` (RTL) |
 | R6 — equaliser strength, mid-rail dead band | `cal` prints the output difference as each eq opens (`eq_step_mv`, budget ≤ 3 mV) and 20 ns later (`eq_out20_mv`); `cal` runs at ss_cold in CI and at the slow-cold crossing (`make crossings`) | met: eq_step 0.75–1.68 mV at ss_cold, ≤ 0.87 mV elsewhere (CI run, extracted core) after the d1 and output equalisers were strengthened (V4); 0.51 mV at most over the crossings (`make crossings`, extracted core) |
 | R7 — DC gain allowance at the hot corners | `ac` at all five corners; gm/ID and gm/gds sweeps of sg13_lv at 27 and 125 C (`make sizing`, `sizing/gmid.py`), cited in `doc/design-notes.md` | met: 62.61 dB at ss_hot, 66.8 dB at ff_hot (extracted core); below the plan's 64 dB hot target since V1 shortened M6 and the pair's top devices, 2.6 dB above the row |
@@ -27,9 +28,17 @@ mismatch samples that the row names.
 | V4 — equaliser step at ss_cold, decision bias | `cal` at ss_cold (`eq_step_mv`, 6 seeds); the half-unit cell measured against a unit at every corner (scratch deck, `doc/design-notes.md`) | met: d1 NMOS 4u → 16u and output PMOS 26u → 52u: eq_step 0.75–1.68 mV at ss_cold (CI run, extracted core; 2.8–5.3 mV before); the bias's cause was the half cell at 0.449 of a unit at ss_cold: now two unit source devices in series, 0.492–0.499 at every corner; every code at ss_cold the nearest one |
 | V5 — power read with the outputs railed | `power` now holds the amplifier at its linear operating point, in the specified unity-gain capacitive feedback as `step` has it (outputs near 0.62–0.64 V), at codes +31, −31 and 0 (three copies, each on its own supply) and prints the worst (`power_mw`) and each idle current | met: 0.738 mW at tt (615.1 uA at ±31, 613.1 uA at 0; CI run, extracted core) |
 | F1 — a bench probing a device by name | `headroom` probes nets only (tail, x1, x2, d1p, d1n, labelled in the layout) and takes each saturation voltage from a replica device in the bench, of the core device's size, biased from those nets; a test holds the replicas' lines equal to `spice/ota_core.sp` | met: 73.4 mV at ss_cold on the extracted core (CI run); replica and by-name readings agreed to 1e-10 on the schematic |
-| F2 — a circuit fault in `spice/ota_core.sp` changes nothing once the core is drawn | the model's circuit fault is planted where it is simulated: `tests/faults/dac_diode_extra_cell.patch` draws the DAC's diode with one unit cell more (schematic block), [[fault]] `dac_diode_extra_cell` in `signoff/pegged_ota.toml`, must fail `spec:trim_range` | caught (CI run, faults check); on a copy: trim_range 11.34 mV at ff_cold and 11.35 at ss_cold, the model's LSB at ff_cold 0.366 mV (0.401 without) with settle_err_pct unchanged, so only the row sees it (`doc/design-notes.md`) |
+| F2 — a circuit fault in `spice/ota_core.sp` changes nothing once the core is drawn | the model's circuit fault is planted where it is simulated (a schematic block): until stage 3 the DAC's diode with one unit cell more (`dac_diode_extra_cell`); since stage 4 the replica's low-side gates of `trim_ref` on the divider's first tap (`tests/faults/ref_divider_wrong_tap.patch`, [[fault]] `ref_divider_wrong_tap`, must fail `spec:trim_range`; G5) | caught (CI run of stage 4, faults check): trim_range 7.44–7.69 mV at every corner with the fault; the model's LSB is read from the same circuit, so only the row sees it |
 | F3 — the non-dominant pole read with the input pole | `ac` reads p2 from V(outp−outn)/V(gp−gn) in the same run and prints the input network's pole `f_in_mhz` apart | met: f_in 164–180 MHz printed apart (extracted core); p2 200–294 MHz |
 | F4 — the calibration-range run on the schematic, at the MSB step | `make cal-range` runs `cal` with `--schematic` and `--samples 0` on patched copies; at ss_hot the test offset is 15.83 LSB | met: the MSB is kept at ss_hot (code ±16), labelled schematic |
-| F5 — the model bench's netlist holding only the core | the `model` bench's `cell` lists ota_core, bias_mirror, trim_dac, cal_switch and sa_latch; its trim run is the `trim` bench's own deck (with its DAC and kit buffers), its ac and step runs the `ac` and `step` benches' own decks (their loads) | met: `model_settling` measured at all five corners (CI run; worst in doc/datasheet.md) |
+| F5 — the model bench's netlist holding only the core | the `model` bench's `cell` lists ota_core, bias_mirror, trim_ref (since stage 4), trim_dac, cal_switch and sa_latch; its trim run is the `trim` bench's own deck (with its DAC and kit buffers), its ac and step runs the `ac` and `step` benches' own decks (their loads) | met: `model_settling` measured at all five corners (CI run; worst in doc/datasheet.md) |
+| W1 — the trim does not hold over temperature | the DAC's reference `spice/trim_ref.sp`: a replica of the pair at its current per square, its tail built as the core's, driven by V_R = 2 vcm / 19 (G1–G4); the `drift` bench (benches/drift.py, tt, ss_cold, ff_cold, six seeds each): the nearest code at each of −40, 27 and 125 C read at the other two, raw offsets the seed's own and ±5 mV temperature-flat (row `offset_drift`, ≤ 0.6 mV), ±10 mV reported (`offset_drift_10mv`); the LSB's largest change from 27 C (row `lsb_tempco`, ≤ 1.5%) | met (CI run of stage 4): offset_drift ≤ 0.436 mV (tt sample 6, set by that seed's own raw-offset drift and half an LSB), lsb_tempco ≤ 0.996% (ff_cold sample 5); ±10 mV ≤ 0.580 mV (reported); with the flat reference 1.49 mV (−40 → 125 C, tt); three attempts in `doc/design-notes.md` |
+| W2 — the main job fails on a fresh clone | `make` (target `main`) has the layout among its prerequisites; `.ci/run` runs `make`, then `make test`, on its fresh clone | met: `.ci/run` on a clean clone with an empty HOME ran `make` (the calibration at tt, seven runs) and `make test`, green in 20 min 26 s |
+| W3 — the datasheet lacks noise, PSRR, CMRR, slew, swing and the offset over temperature | benches `noise` (`.noise`, an estimate, so labelled), `rejection` (PSRR and CMRR at 1 Hz and 1 MHz over six seeds at every corner), `swing` (slew rate and differential output swing on transistors), `drift` (W1); reported rows (no limit) and two generated datasheet sections | reported (CI run of stage 4, extracted core): noise 146–237 nV/√Hz at 1 kHz, 9.4–17.1 nV/√Hz at 1 MHz, 87–113 uV rms from 1 Hz to the UGB; PSRR ≥ 58.7 dB at DC and ≥ 58.5 dB at 1 MHz, CMRR ≥ 59.5 dB at DC and at 1 MHz (least over the seeds); slew ≥ 26.5 V/us and swing ≥ 1.17 V p-p differential (ss_hot) |
+| G1 — an LSB set by a resistor times a current follows the resistor | V_R is 2 of 19 like rhigh units on vcm (1 MOhm, 0.6 uA from vcm); `trim` at the kit's wcs and bcs resistor corners | met: LSB 0.4539–0.4638 mV over the five corners (2.2% in all; a resistor-set V_R would move ±10% with the sheet's corners); the units' ratio matching (0.8% a unit) is in the seeds' spread (G3) |
+| G2 — a bare replica with unequal drain voltages | both replica drains at PMOS composite diodes at about the same current per square (P1 on the low side, P5 taking the difference on the high side), the difference copied into the DAC's diode by P6; the LSB at 1.08 V (ss) and 1.32 V (ff) | met: the drains within −19 to +49 mV of each other over −40..125 C at tt, ss_cold and ff_cold (operating points of scratch runs on the final sizes, design notes); LSB 0.4638 (ss, 1.08 V) and 0.4539 mV (ff, 1.32 V) at −40 C |
+| G3 — the replica's offset sits in series with V_R | replica devices 23.4u/16u (374 um², sigma(dVth) 0.29 mV, 0.45% of V_R), the tail mirror's cells ×4 (the spread's main source, found with per-instance mismatch switched off); row `trim_range_mismatch` (`trim.range_mv` over six seeds, every corner, ≥ 12 mV); `make yield` draws each die's LSB from those runs | met (CI run): range ≥ 13.734 mV (ff_cold sample 5), LSB over the seeds 0.4457–0.4729 mV |
+| G4 — the drift row could not close on the plan's temperature target | rows `lsb_tempco` (≤ 1.5%) and `offset_drift` (seeds and ±5 mV), ±10 mV reported; V_R's compression counted, and used against the rest of the chain's bow (design notes) | met: lsb_tempco ≤ 0.996%, offset_drift ≤ 0.436 mV (CI run) |
+| G5 — planted circuit faults stop failing | each planted fault rerun by the CI run's faults check; the DAC diode's extra cell measured on a patched copy with the new reference, then re-aimed (F2 row); the DAC's faults move into the layout script when the DAC is drawn (stage 5) | met for stage 4: the extra cell left 12.886 mV at ff_hot (every row passes, retired); `ref_divider_wrong_tap` caught by trim_range (7.44 mV), `dac_sign_swapped` by function_tt (14.3–16.4 mV), `sar_magnitude_wrong_compare` by sar_bench (399), `pair_drain_wrong_side` by LVS |
 | Logic fault | `tests/faults/sar_magnitude_wrong_compare.patch`: t3 kept on the wrong comparison in `rtl/trim_sar.sv`; [[fault]] `sar_magnitude_wrong_compare`, must fail `spec:sar_bench` | caught (CI run, faults check; 399 failures on a copy) |
 | Layout fault | `tests/faults/pair_drain_wrong_side.patch`: the inp-side pair tops' drains strapped to the d1n track in `layout/ota_core.tcl`; [[fault]] in `signoff/ota_core.toml` with `build = "make layout"` | caught by LVS (`signoff run signoff/ota_core.toml`, faults check) |
