@@ -39,7 +39,7 @@ CROSSINGS = [
 
 # each block's shortest bench (cal is the only bench that runs cal_switch and sa_latch)
 BENCHES = [("ota_core", "ac"), ("ota_core", "loop"), ("ota_core", "step"),
-           ("ota_core", "headroom"), ("bias_mirror", "startup"), ("trim_dac", "trim"),
+           ("ota_core", "headroom"), ("bias_mirror", "startup"), ("trim_ref, trim_dac", "trim"),
            ("cal_switch, sa_latch", "cal")]
 
 # limits of signoff/pegged_ota.limits.toml (locked), typed in with their row names:

@@ -99,8 +99,8 @@ Run: `.ci/run` on a clean clone of 60f85a7 (7 min 7 s): `signoff run signoff/peg
 Outside CI (recorded with their commands and dates): `make yield` (the calibration yield on the
 model, doc/yield.md and the datasheet); `make crossings` (each block's shortest bench at the
 ranges' crossings, extracted core) and `make cal-range` (test offsets of about ±10.6 mV at
-ss_cold and ±11.0 mV at ss_hot, across the 15↔16 MSB step, on the schematic), both in
-`doc/design-notes.md`.
+ss_cold and ±11.0 mV at ss_hot, codes ±23 and ±24 with the stage-4 reference, on the
+schematic), both in `doc/design-notes.md`.
 
 A calibration at tt, seed 1 (CI's `cal` run):
 ![calibration at tt](doc/cal_tt.png)

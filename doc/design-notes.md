@@ -878,7 +878,7 @@ copy), seed 1 fell back onto the nominal curve. Quadrupling P1/P2's area did not
 
 **Attempt 3, kept** (V_R = 2 vcm/19 = 63.2 mV from two of 19 units; replica bottoms and tops
 23.4u/16u; the tail cells x4 in W and L, 6.4u/4u + 12.8u/4u diode and a plain 11.6u/6u copy,
-I_T 4.5 uA at tt). The replica's compression, about 7-8% at 27 C at 63 mV, goes as (300/T)^2 and
+I_T 4.75 uA at tt). The replica's compression, about 7-8% at 27 C at 63 mV, goes as (300/T)^2 and
 is concave in T: it cancels most of attempt 2's convex bow (0.85% at 31.6 mV, under 0.2% here);
 the replica's long L sets the linear part (top 1.4 -> 16 um, bottom 8 -> 16 um: -2.6 / +3.5% to
 -0.3 / +1.1% at ff_cold), the tail current the LSB. Scratch runs, LSB at -40 / 27 / 125 C:
@@ -888,6 +888,13 @@ the replica's long L sets the linear part (top 1.4 -> 16 um, bottom 8 -> 16 um: 
 | tt | 0.4605 / 0.4588 / 0.4583 | +0.37% / -0.11% | 0.452-0.473 mV | +0.95% (seed 2, -40 C) |
 | ss_cold (ss, 1.08 V) | 0.4638 / 0.4630 / 0.4628 | +0.17% / -0.04% | 0.456-0.477 mV | +0.69% (seed 2) |
 | ff_cold (ff, 1.32 V) | 0.4539 / 0.4522 / 0.4546 | +0.38% / +0.53% | 0.446-0.467 mV | +0.96% (seed 2) |
+
+Supply current of trim_ref alone (scratch deck, trim_ref on a supply source of its own, code 0,
+nominal): from vdd 6.61 uA at tt (5.84-7.38 uA over the five corners: the replica's tail and
+the output copy of idac), plus bias_mirror's 2.00-2.11 uA iref branch: 7.85-9.50 uA in all
+(target <= 10 uA); idac 1.35-2.39 uA (it falls as the pair's gm does). From vcm the divider
+draws 0.55 uA at tt, 0.38-0.92 uA over the corners (rhigh's sheet at bcs and its -2300 ppm/K:
+0.65 MOhm at ff_hot against 1.0 MOhm typical; the plan's 0.6 uA was for a typical divider).
 
 Project benches on this tree (`signoff sim signoff/pegged_ota.toml BENCH`, extracted core):
 `trim` LSB 0.4588 (tt), 0.4638 (ss_cold), 0.4628 (ss_hot), 0.4539 (ff_cold), 0.4546 mV (ff_hot),
@@ -971,7 +978,7 @@ core with the other blocks schematic.
 | row | stage 3 | stage 4 | why it moved |
 |---|---|---|---|
 | dc_gain, ugbw, pm_diff, pm_cm, settling, headroom, startup, nondominant_pole, cm_settle, model_settling | 62.61 dB, 37.47 MHz, 87.73 / 59.03 deg, 89.49 ns, 73.41 mV, 1.191 us, 3.152, 3 lobes, 12.33% | the same to the printed digits | the DAC's idle current into d1p/d1n changed by under 1 uA a side |
-| power | 0.7381 mW | 0.7451 mW | the replica's tail (4.5 uA) and its output mirror, less 0.9 uA in the DAC's units |
+| power | 0.7381 mW | 0.7451 mW | the replica's tail (4.75 uA) and its output mirror, less 0.9 uA in the DAC's units |
 | trim_range | 12.42 mV (ss_cold) | 14.07 mV (ff_cold) | LSB 0.454-0.464 mV at every corner, was 0.40 cold to 0.69 mV hot |
 | trim_range_mismatch (new) | — | 13.73 mV (ff_cold, sample 5) | the replica, divider and tail mirror now set part of the LSB (G3) |
 | offset_cal, function | 0.3325 mV (ss_hot, sample 1) | 0.2253 mV (ff_hot, sample 4) | half an LSB hot fell from 0.34 to 0.23 mV |
