@@ -323,8 +323,8 @@ def drift_table():
                    f"{max(f['offset_10mv_mv'] for f in figs):.3f} |")
     out.append("")
     out.append("CI's `drift` runs (benches/drift.py; build/signoff/pegged_ota/spec/drift/CORNER*/"
-               "command.log), the nominal run and six fixed-seed mismatch samples at each process "
-               "and supply: tt at 1.2 V, ss_cold's process at 1.08 V, ff_cold's at 1.32 V, each at "
+               "command.log), every run at each process and supply (the rows draw six fixed-seed "
+               "mismatch samples and no nominal run): tt at 1.2 V, ss_cold's process at 1.08 V, ff_cold's at 1.32 V, each at "
                "−40, 27 and 125 C in one run. Extracted core; bias, reference, DAC and switch "
                "schematic. For each raw offset (the sample's own, and temperature-flat bench "
                "offsets of ±5 and ±10 mV) the nearest code is found at each temperature and read at "

@@ -68,32 +68,45 @@ same table, the figures per corner, the model's parameters, the 500-draw calibra
 <!-- by doc/datasheet.py on 2026-12-25; edit the generator, not this table -->
 | row | limit | worst figure | where | met | source | run |
 |---|---|---|---|---|---|---|
-| dc_gain | ≥ 60 dB | 62.61 dB | ss_hot | yes | extracted core; bias, DAC, switch, latch schematic | `ac`, 5 runs |
-| ugbw | ≥ 35 MHz | 37.47 MHz | ss_hot | yes | extracted core; bias, DAC, switch, latch schematic | `ac`, 5 runs |
-| pm_diff | ≥ 60 deg | 87.73 deg | ff_hot | yes | extracted core; bias, DAC, switch, latch schematic | `loop`, 5 runs |
-| pm_cm | ≥ 50 deg | 59.03 deg | ff_hot | yes | extracted core; bias, DAC, switch, latch schematic | `loop`, 5 runs |
-| offset_cal | ≤ 0.6 mV | 0.3325 mV | ss_hot sample 1 | yes | extracted core; bias, DAC, switch, latch schematic; trim_sar RTL co-simulated | `cal`, 30 runs |
-| done_time | ≤ 12 us | 8.602 us | ss_cold sample 1 | yes | extracted core; bias, DAC, switch, latch schematic; trim_sar RTL co-simulated | `cal`, 30 runs |
-| settling | ≤ 120 ns | 89.49 ns | ss_hot | yes | extracted core; bias, DAC, switch, latch schematic | `step`, 5 runs |
-| power | ≤ 0.8 mW | 0.7381 mW | tt | yes | extracted core; bias, DAC, switch, latch schematic | `power`, 1 run |
-| trim_range | ≥ 12 mV | 12.42 mV | ss_cold | yes | extracted core; bias, DAC, switch, latch schematic | `trim`, 5 runs |
-| headroom | ≥ 0 mV | 73.41 mV | ss_cold | yes | extracted core; bias, DAC, switch, latch schematic | `headroom`, 1 run |
-| function_tt | ≤ 0.6 mV | 0.2306 mV | tt sample 1 | yes | extracted core; bias, DAC, switch, latch schematic; trim_sar RTL co-simulated | `cal`, 3 runs |
-| function | ≤ 0.6 mV | 0.3325 mV | ss_hot sample 1 | yes | extracted core; bias, DAC, switch, latch schematic; trim_sar RTL co-simulated | `cal`, 15 runs |
-| startup | ≤ 2 us | 1.191 us | ss_cold | yes | extracted core; bias, DAC, switch, latch schematic | `startup`, 5 runs |
+| dc_gain | ≥ 60 dB | 62.61 dB | ss_hot | yes | extracted core; bias, reference, DAC, switch, latch schematic | `ac`, 5 runs |
+| ugbw | ≥ 35 MHz | 37.47 MHz | ss_hot | yes | extracted core; bias, reference, DAC, switch, latch schematic | `ac`, 5 runs |
+| pm_diff | ≥ 60 deg | 87.73 deg | ff_hot | yes | extracted core; bias, reference, DAC, switch, latch schematic | `loop`, 5 runs |
+| pm_cm | ≥ 50 deg | 59.03 deg | ff_hot | yes | extracted core; bias, reference, DAC, switch, latch schematic | `loop`, 5 runs |
+| offset_cal | ≤ 0.6 mV | 0.2253 mV | ff_hot sample 4 | yes | extracted core; bias, reference, DAC, switch, latch schematic; trim_sar RTL co-simulated | `cal`, 30 runs |
+| done_time | ≤ 12 us | 8.602 us | ss_cold sample 3 | yes | extracted core; bias, reference, DAC, switch, latch schematic; trim_sar RTL co-simulated | `cal`, 30 runs |
+| settling | ≤ 120 ns | 89.49 ns | ss_hot | yes | extracted core; bias, reference, DAC, switch, latch schematic | `step`, 5 runs |
+| power | ≤ 0.8 mW | 0.7451 mW | tt | yes | extracted core; bias, reference, DAC, switch, latch schematic | `power`, 1 run |
+| trim_range | ≥ 12 mV | 14.07 mV | ff_cold | yes | extracted core; bias, reference, DAC, switch, latch schematic | `trim`, 5 runs |
+| headroom | ≥ 0 mV | 73.41 mV | ss_cold | yes | extracted core; bias, reference, DAC, switch, latch schematic | `headroom`, 1 run |
+| function_tt | ≤ 0.6 mV | 0.1748 mV | tt sample 2 | yes | extracted core; bias, reference, DAC, switch, latch schematic; trim_sar RTL co-simulated | `cal`, 3 runs |
+| function | ≤ 0.6 mV | 0.2157 mV | ss_cold sample 2 | yes | extracted core; bias, reference, DAC, switch, latch schematic; trim_sar RTL co-simulated | `cal`, 15 runs |
+| startup | ≤ 2 us | 1.191 us | ss_cold | yes | extracted core; bias, reference, DAC, switch, latch schematic | `startup`, 5 runs |
 | model_settling | ≤ 15 % | 12.33 % | ff_cold | yes | model against the extracted core (same corner) | `model`, 5 runs |
 | sar_bench | ≤ 0  | 0  | RTL, no analog corner | yes | trim_sar RTL around the model, Icarus | `sar_tb`, 1 run |
 | sar_reset | ≤ 0  | 0  | RTL, no analog corner | yes | trim_sar RTL, Icarus | `sar_reset`, 1 run |
 | sar_setup_slack | ≥ 0 ns | 18.75 ns | slow and fast Liberty | yes | trim_sar after the stock flow, routed, extracted parasitics | `sar_flow`, 1 run |
 | sar_hold_slack | ≥ 0 ns | 0.1147 ns | slow and fast Liberty | yes | trim_sar after the stock flow, routed, extracted parasitics | `sar_flow`, 1 run |
 | sar_route | ≤ 0  | 0  | routed once | yes | trim_sar after the stock flow, routed | `sar_flow`, 1 run |
-| offset_cal_stretch | ≤ 0.3 mV (stretch) | 0.3325 mV | ss_hot sample 1 | no (stretch) | extracted core; bias, DAC, switch, latch schematic; trim_sar RTL co-simulated | `cal`, 30 runs |
-| offset_before | reported, never gates | 1.925 mV | ff_hot sample 5 | — | extracted core; bias, DAC, switch, latch schematic; trim_sar RTL co-simulated | `cal`, 30 runs |
-| nondominant_pole | ≥ 3  | 3.152  | ff_cold | yes | extracted core; bias, DAC, switch, latch schematic | `ac`, 5 runs |
-| cm_settle | ≤ 3  | 3  | tt | yes | extracted core; bias, DAC, switch, latch schematic | `cmstep`, 5 runs |
+| offset_cal_stretch | ≤ 0.3 mV (stretch) | 0.2253 mV | ff_hot sample 4 | yes | extracted core; bias, reference, DAC, switch, latch schematic; trim_sar RTL co-simulated | `cal`, 30 runs |
+| offset_before | reported, never gates | 2.309 mV | ff_hot sample 3 | — | extracted core; bias, reference, DAC, switch, latch schematic; trim_sar RTL co-simulated | `cal`, 30 runs |
+| nondominant_pole | ≥ 3  | 3.152  | ff_cold | yes | extracted core; bias, reference, DAC, switch, latch schematic | `ac`, 5 runs |
+| cm_settle | ≤ 3  | 3  | tt | yes | extracted core; bias, reference, DAC, switch, latch schematic | `cmstep`, 5 runs |
+| trim_range_mismatch | ≥ 12 mV | 13.73 mV | ff_cold sample 5 | yes | extracted core; bias, reference, DAC, switch, latch schematic | `trim`, 30 runs |
+| offset_drift | ≤ 0.6 mV | 0.4364 mV | tt sample 6 | yes | extracted core; bias, reference, DAC, switch, latch schematic | `drift`, 18 runs |
+| lsb_tempco | ≤ 1.5 % | 0.9957 % | ff_cold sample 5 | yes | extracted core; bias, reference, DAC, switch, latch schematic | `drift`, 18 runs |
+| offset_drift_10mv | reported, never gates | 0.5799 mV | ff_cold sample 5 | — | extracted core; bias, reference, DAC, switch, latch schematic | `drift`, 18 runs |
+| noise_1khz | reported, never gates | 237.4 nV/rtHz | ss_hot | — | extracted core; bias, reference, DAC, switch, latch schematic; estimate from .noise | `noise`, 5 runs |
+| noise_1mhz | reported, never gates | 17.12 nV/rtHz | ss_hot | — | extracted core; bias, reference, DAC, switch, latch schematic; estimate from .noise | `noise`, 5 runs |
+| noise_integrated | reported, never gates | 113.1 uV | ff_hot | — | extracted core; bias, reference, DAC, switch, latch schematic; estimate from .noise | `noise`, 5 runs |
+| psrr_dc | reported, never gates | 58.71 dB | ss_cold sample 6 | — | extracted core; bias, reference, DAC, switch, latch schematic | `rejection`, 30 runs |
+| psrr_1mhz | reported, never gates | 58.45 dB | ss_cold sample 6 | — | extracted core; bias, reference, DAC, switch, latch schematic | `rejection`, 30 runs |
+| cmrr_dc | reported, never gates | 59.47 dB | ss_cold sample 6 | — | extracted core; bias, reference, DAC, switch, latch schematic | `rejection`, 30 runs |
+| cmrr_1mhz | reported, never gates | 59.45 dB | ss_cold sample 6 | — | extracted core; bias, reference, DAC, switch, latch schematic | `rejection`, 30 runs |
+| slew_rate | reported, never gates | 26.54 V/us | ss_hot | — | extracted core; bias, reference, DAC, switch, latch schematic | `swing`, 5 runs |
+| output_swing | reported, never gates | 1.165 V | ss_hot | — | extracted core; bias, reference, DAC, switch, latch schematic | `swing`, 5 runs |
 | core_ugbw (ota_core.toml) | ≥ 35 MHz | 38.27 MHz | ss_hot | yes | extracted core alone | `core_ac`, 5 runs |
 
-Run: `.ci/run` on a clean clone of 60f85a7 (7 min 7 s): `signoff run signoff/pegged_ota.toml` (build/signoff/pegged_ota/spec/values.csv) and `signoff run signoff/ota_core.toml`; all 21 source files that signoff lists as the runs' inputs equal this tree's (60f85a7); no file of the design, its benches, model, logic, layout script or configurations (spice, benches, model, rtl, tb, flow, layout, signoff, tests, Makefile) differs from 60f85a7. Verdicts: pegged_ota SIGNOFF PASS, ota_core SIGNOFF PASS. Planted faults: sar_magnitude_wrong_compare caught (by spec:sar_bench); dac_diode_extra_cell caught (by spec:trim_range); dac_sign_swapped caught (by spec:function_tt); pair_drain_wrong_side caught (by lvs:ota_core).
+Run: `.ci/run` on a clean clone of 5e31348 with an empty HOME (20 min 26 s, both README commands): `signoff run signoff/pegged_ota.toml` (build/signoff/pegged_ota/spec/values.csv) and `signoff run signoff/ota_core.toml`; all 25 source files that signoff lists as the runs' inputs equal this tree's (b1af960 with uncommitted changes); changed since 5e31348: tests/test_views.py. Verdicts: pegged_ota SIGNOFF PASS, ota_core SIGNOFF PASS. Planted faults: sar_magnitude_wrong_compare caught (by spec:sar_bench); ref_divider_wrong_tap caught (by spec:trim_range); dac_sign_swapped caught (by spec:function_tt); pair_drain_wrong_side caught (by lvs:ota_core).
 <!-- end: results -->
 
 Outside CI (recorded with their commands and dates): `make yield` (the calibration yield on the

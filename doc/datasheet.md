@@ -64,32 +64,45 @@ Counted in rising clk edges after pg's rise (rtl/trim_sar.sv):
 <!-- by doc/datasheet.py on 2026-12-25; edit the generator, not this table -->
 | row | limit | worst figure | where | met | source | run |
 |---|---|---|---|---|---|---|
-| dc_gain | ≥ 60 dB | 62.61 dB | ss_hot | yes | extracted core; bias, DAC, switch, latch schematic | `ac`, 5 runs |
-| ugbw | ≥ 35 MHz | 37.47 MHz | ss_hot | yes | extracted core; bias, DAC, switch, latch schematic | `ac`, 5 runs |
-| pm_diff | ≥ 60 deg | 87.73 deg | ff_hot | yes | extracted core; bias, DAC, switch, latch schematic | `loop`, 5 runs |
-| pm_cm | ≥ 50 deg | 59.03 deg | ff_hot | yes | extracted core; bias, DAC, switch, latch schematic | `loop`, 5 runs |
-| offset_cal | ≤ 0.6 mV | 0.3325 mV | ss_hot sample 1 | yes | extracted core; bias, DAC, switch, latch schematic; trim_sar RTL co-simulated | `cal`, 30 runs |
-| done_time | ≤ 12 us | 8.602 us | ss_cold sample 1 | yes | extracted core; bias, DAC, switch, latch schematic; trim_sar RTL co-simulated | `cal`, 30 runs |
-| settling | ≤ 120 ns | 89.49 ns | ss_hot | yes | extracted core; bias, DAC, switch, latch schematic | `step`, 5 runs |
-| power | ≤ 0.8 mW | 0.7381 mW | tt | yes | extracted core; bias, DAC, switch, latch schematic | `power`, 1 run |
-| trim_range | ≥ 12 mV | 12.42 mV | ss_cold | yes | extracted core; bias, DAC, switch, latch schematic | `trim`, 5 runs |
-| headroom | ≥ 0 mV | 73.41 mV | ss_cold | yes | extracted core; bias, DAC, switch, latch schematic | `headroom`, 1 run |
-| function_tt | ≤ 0.6 mV | 0.2306 mV | tt sample 1 | yes | extracted core; bias, DAC, switch, latch schematic; trim_sar RTL co-simulated | `cal`, 3 runs |
-| function | ≤ 0.6 mV | 0.3325 mV | ss_hot sample 1 | yes | extracted core; bias, DAC, switch, latch schematic; trim_sar RTL co-simulated | `cal`, 15 runs |
-| startup | ≤ 2 us | 1.191 us | ss_cold | yes | extracted core; bias, DAC, switch, latch schematic | `startup`, 5 runs |
+| dc_gain | ≥ 60 dB | 62.61 dB | ss_hot | yes | extracted core; bias, reference, DAC, switch, latch schematic | `ac`, 5 runs |
+| ugbw | ≥ 35 MHz | 37.47 MHz | ss_hot | yes | extracted core; bias, reference, DAC, switch, latch schematic | `ac`, 5 runs |
+| pm_diff | ≥ 60 deg | 87.73 deg | ff_hot | yes | extracted core; bias, reference, DAC, switch, latch schematic | `loop`, 5 runs |
+| pm_cm | ≥ 50 deg | 59.03 deg | ff_hot | yes | extracted core; bias, reference, DAC, switch, latch schematic | `loop`, 5 runs |
+| offset_cal | ≤ 0.6 mV | 0.2253 mV | ff_hot sample 4 | yes | extracted core; bias, reference, DAC, switch, latch schematic; trim_sar RTL co-simulated | `cal`, 30 runs |
+| done_time | ≤ 12 us | 8.602 us | ss_cold sample 3 | yes | extracted core; bias, reference, DAC, switch, latch schematic; trim_sar RTL co-simulated | `cal`, 30 runs |
+| settling | ≤ 120 ns | 89.49 ns | ss_hot | yes | extracted core; bias, reference, DAC, switch, latch schematic | `step`, 5 runs |
+| power | ≤ 0.8 mW | 0.7451 mW | tt | yes | extracted core; bias, reference, DAC, switch, latch schematic | `power`, 1 run |
+| trim_range | ≥ 12 mV | 14.07 mV | ff_cold | yes | extracted core; bias, reference, DAC, switch, latch schematic | `trim`, 5 runs |
+| headroom | ≥ 0 mV | 73.41 mV | ss_cold | yes | extracted core; bias, reference, DAC, switch, latch schematic | `headroom`, 1 run |
+| function_tt | ≤ 0.6 mV | 0.1748 mV | tt sample 2 | yes | extracted core; bias, reference, DAC, switch, latch schematic; trim_sar RTL co-simulated | `cal`, 3 runs |
+| function | ≤ 0.6 mV | 0.2157 mV | ss_cold sample 2 | yes | extracted core; bias, reference, DAC, switch, latch schematic; trim_sar RTL co-simulated | `cal`, 15 runs |
+| startup | ≤ 2 us | 1.191 us | ss_cold | yes | extracted core; bias, reference, DAC, switch, latch schematic | `startup`, 5 runs |
 | model_settling | ≤ 15 % | 12.33 % | ff_cold | yes | model against the extracted core (same corner) | `model`, 5 runs |
 | sar_bench | ≤ 0  | 0  | RTL, no analog corner | yes | trim_sar RTL around the model, Icarus | `sar_tb`, 1 run |
 | sar_reset | ≤ 0  | 0  | RTL, no analog corner | yes | trim_sar RTL, Icarus | `sar_reset`, 1 run |
 | sar_setup_slack | ≥ 0 ns | 18.75 ns | slow and fast Liberty | yes | trim_sar after the stock flow, routed, extracted parasitics | `sar_flow`, 1 run |
 | sar_hold_slack | ≥ 0 ns | 0.1147 ns | slow and fast Liberty | yes | trim_sar after the stock flow, routed, extracted parasitics | `sar_flow`, 1 run |
 | sar_route | ≤ 0  | 0  | routed once | yes | trim_sar after the stock flow, routed | `sar_flow`, 1 run |
-| offset_cal_stretch | ≤ 0.3 mV (stretch) | 0.3325 mV | ss_hot sample 1 | no (stretch) | extracted core; bias, DAC, switch, latch schematic; trim_sar RTL co-simulated | `cal`, 30 runs |
-| offset_before | reported, never gates | 1.925 mV | ff_hot sample 5 | — | extracted core; bias, DAC, switch, latch schematic; trim_sar RTL co-simulated | `cal`, 30 runs |
-| nondominant_pole | ≥ 3  | 3.152  | ff_cold | yes | extracted core; bias, DAC, switch, latch schematic | `ac`, 5 runs |
-| cm_settle | ≤ 3  | 3  | tt | yes | extracted core; bias, DAC, switch, latch schematic | `cmstep`, 5 runs |
+| offset_cal_stretch | ≤ 0.3 mV (stretch) | 0.2253 mV | ff_hot sample 4 | yes | extracted core; bias, reference, DAC, switch, latch schematic; trim_sar RTL co-simulated | `cal`, 30 runs |
+| offset_before | reported, never gates | 2.309 mV | ff_hot sample 3 | — | extracted core; bias, reference, DAC, switch, latch schematic; trim_sar RTL co-simulated | `cal`, 30 runs |
+| nondominant_pole | ≥ 3  | 3.152  | ff_cold | yes | extracted core; bias, reference, DAC, switch, latch schematic | `ac`, 5 runs |
+| cm_settle | ≤ 3  | 3  | tt | yes | extracted core; bias, reference, DAC, switch, latch schematic | `cmstep`, 5 runs |
+| trim_range_mismatch | ≥ 12 mV | 13.73 mV | ff_cold sample 5 | yes | extracted core; bias, reference, DAC, switch, latch schematic | `trim`, 30 runs |
+| offset_drift | ≤ 0.6 mV | 0.4364 mV | tt sample 6 | yes | extracted core; bias, reference, DAC, switch, latch schematic | `drift`, 18 runs |
+| lsb_tempco | ≤ 1.5 % | 0.9957 % | ff_cold sample 5 | yes | extracted core; bias, reference, DAC, switch, latch schematic | `drift`, 18 runs |
+| offset_drift_10mv | reported, never gates | 0.5799 mV | ff_cold sample 5 | — | extracted core; bias, reference, DAC, switch, latch schematic | `drift`, 18 runs |
+| noise_1khz | reported, never gates | 237.4 nV/rtHz | ss_hot | — | extracted core; bias, reference, DAC, switch, latch schematic; estimate from .noise | `noise`, 5 runs |
+| noise_1mhz | reported, never gates | 17.12 nV/rtHz | ss_hot | — | extracted core; bias, reference, DAC, switch, latch schematic; estimate from .noise | `noise`, 5 runs |
+| noise_integrated | reported, never gates | 113.1 uV | ff_hot | — | extracted core; bias, reference, DAC, switch, latch schematic; estimate from .noise | `noise`, 5 runs |
+| psrr_dc | reported, never gates | 58.71 dB | ss_cold sample 6 | — | extracted core; bias, reference, DAC, switch, latch schematic | `rejection`, 30 runs |
+| psrr_1mhz | reported, never gates | 58.45 dB | ss_cold sample 6 | — | extracted core; bias, reference, DAC, switch, latch schematic | `rejection`, 30 runs |
+| cmrr_dc | reported, never gates | 59.47 dB | ss_cold sample 6 | — | extracted core; bias, reference, DAC, switch, latch schematic | `rejection`, 30 runs |
+| cmrr_1mhz | reported, never gates | 59.45 dB | ss_cold sample 6 | — | extracted core; bias, reference, DAC, switch, latch schematic | `rejection`, 30 runs |
+| slew_rate | reported, never gates | 26.54 V/us | ss_hot | — | extracted core; bias, reference, DAC, switch, latch schematic | `swing`, 5 runs |
+| output_swing | reported, never gates | 1.165 V | ss_hot | — | extracted core; bias, reference, DAC, switch, latch schematic | `swing`, 5 runs |
 | core_ugbw (ota_core.toml) | ≥ 35 MHz | 38.27 MHz | ss_hot | yes | extracted core alone | `core_ac`, 5 runs |
 
-Run: `.ci/run` on a clean clone of 60f85a7 (7 min 7 s): `signoff run signoff/pegged_ota.toml` (build/signoff/pegged_ota/spec/values.csv) and `signoff run signoff/ota_core.toml`; all 21 source files that signoff lists as the runs' inputs equal this tree's (60f85a7); no file of the design, its benches, model, logic, layout script or configurations (spice, benches, model, rtl, tb, flow, layout, signoff, tests, Makefile) differs from 60f85a7. Verdicts: pegged_ota SIGNOFF PASS, ota_core SIGNOFF PASS. Planted faults: sar_magnitude_wrong_compare caught (by spec:sar_bench); dac_diode_extra_cell caught (by spec:trim_range); dac_sign_swapped caught (by spec:function_tt); pair_drain_wrong_side caught (by lvs:ota_core).
+Run: `.ci/run` on a clean clone of 5e31348 with an empty HOME (20 min 26 s, both README commands): `signoff run signoff/pegged_ota.toml` (build/signoff/pegged_ota/spec/values.csv) and `signoff run signoff/ota_core.toml`; all 25 source files that signoff lists as the runs' inputs equal this tree's (b1af960 with uncommitted changes); changed since 5e31348: tests/test_views.py. Verdicts: pegged_ota SIGNOFF PASS, ota_core SIGNOFF PASS. Planted faults: sar_magnitude_wrong_compare caught (by spec:sar_bench); ref_divider_wrong_tap caught (by spec:trim_range); dac_sign_swapped caught (by spec:function_tt); pair_drain_wrong_side caught (by lvs:ota_core).
 <!-- end: results -->
 
 Sources: "extracted core; bias, reference, DAC, switch, latch schematic" is the whole circuit on
@@ -109,11 +122,11 @@ or the largest (noise, offsets) over the runs.
 <!-- by doc/datasheet.py on 2026-12-25; edit the generator, not this table -->
 | corner | gain dB | UGB MHz | PM diff deg | PM CM deg | settling ns | trim range mV | LSB mV | shift +31 mV | shift −31 mV |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 67.82 | 57.30 | 90.7 | 78.5 | 61.3 | 15.762 | 0.5085 | +15.762 | -15.762 |
-| ss_cold | 66.48 | 68.09 | 93.4 | 88.4 | 56.6 | 12.415 | 0.4005 | +12.415 | -12.415 |
-| ss_hot | 62.61 | 37.47 | 89.9 | 72.5 | 89.5 | 21.313 | 0.6875 | +21.313 | -21.313 |
-| ff_cold | 71.66 | 80.13 | 90.9 | 79.9 | 44.4 | 12.419 | 0.4006 | +12.419 | -12.419 |
-| ff_hot | 66.82 | 46.88 | 87.7 | 59.0 | 68.3 | 20.989 | 0.6771 | +20.989 | -20.989 |
+| tt | 67.82 | 57.30 | 90.7 | 78.5 | 61.3 | 14.223 | 0.4588 | +14.223 | -14.223 |
+| ss_cold | 66.48 | 68.09 | 93.4 | 88.4 | 56.6 | 14.377 | 0.4638 | +14.377 | -14.377 |
+| ss_hot | 62.61 | 37.47 | 89.9 | 72.5 | 89.5 | 14.348 | 0.4628 | +14.348 | -14.348 |
+| ff_cold | 71.66 | 80.13 | 90.9 | 79.9 | 44.4 | 14.071 | 0.4539 | +14.071 | -14.071 |
+| ff_hot | 66.82 | 46.88 | 87.7 | 59.0 | 68.3 | 14.092 | 0.4546 | +14.092 | -14.092 |
 
 Corners: tt 1.2 V 27 C; ss_cold 1.08 V −40 C; ss_hot 1.08 V 125 C; ff_cold 1.32 V −40 C; ff_hot 1.32 V 125 C. Extracted core, other blocks schematic; CI's `ac`, `loop`, `step` and `trim` runs (build/signoff/pegged_ota/spec/BENCH/CORNER/post.log).
 <!-- end: corners -->
@@ -131,6 +144,14 @@ calibrates (the nearest code, as the `cal` bench shows calibration lands on) at 
 `lsb_tempco` (≤ 1.5%) of the project's own; ±10 mV raw offsets are reported.
 
 <!-- generated: drift -->
+<!-- by doc/datasheet.py on 2026-12-25; edit the generator, not this table -->
+| process, supply | runs | LSB −40 / 27 / 125 C, mV | LSB change, worst % | offset read at another temperature, worst mV (seeds, ±5 mV) | the same, ±10 mV |
+|---|---|---|---|---|---|
+| tt | 6 | 0.4524–0.4693 / 0.4513–0.4657 / 0.4518–0.4643 | 0.87 | 0.436 | 0.549 |
+| ss_cold | 6 | 0.4558–0.4729 / 0.4556–0.4697 / 0.4564–0.4686 | 0.67 | 0.418 | 0.519 |
+| ff_cold | 6 | 0.4457–0.4625 / 0.4447–0.4593 / 0.4481–0.4607 | 1.00 | 0.413 | 0.580 |
+
+CI's `drift` runs (benches/drift.py; build/signoff/pegged_ota/spec/drift/CORNER*/command.log), every run at each process and supply (the rows draw six fixed-seed mismatch samples and no nominal run): tt at 1.2 V, ss_cold's process at 1.08 V, ff_cold's at 1.32 V, each at −40, 27 and 125 C in one run. Extracted core; bias, reference, DAC and switch schematic. For each raw offset (the sample's own, and temperature-flat bench offsets of ±5 and ±10 mV) the nearest code is found at each temperature and read at all three; the worst magnitude is printed. The LSB is the mean step over ±31.
 <!-- end: drift -->
 
 With the flat reference of stage 3, calibrated at −40 C and read at 125 C the offset reached
@@ -141,6 +162,16 @@ With the flat reference of stage 3, calibrated at −40 C and read at 125 C the 
 Reported figures, no limit (the rows `noise_*`, `psrr_*`, `cmrr_*`, `slew_rate`, `output_swing`).
 
 <!-- generated: views -->
+<!-- by doc/datasheet.py on 2026-12-25; edit the generator, not this table -->
+| corner | noise 1 kHz nV/√Hz | noise 1 MHz nV/√Hz | noise 1 Hz–UGB uV rms | PSRR DC / 1 MHz dB (least of the seeds) | CMRR DC / 1 MHz dB (least) | slew V/us (slower edge) | swing V p-p diff. |
+|---|---|---|---|---|---|---|---|
+| tt | 182.8 | 12.32 | 95.4 | 61.7 / 61.1 | 62.6 / 62.5 | 38.5 | 1.62 |
+| ss_cold | 154.6 | 10.29 | 88.0 | 58.7 / 58.4 | 59.5 / 59.5 | 31.1 | 1.32 |
+| ss_hot | 237.4 | 17.12 | 106.9 | 60.3 / 59.3 | 61.0 / 60.9 | 26.5 | 1.17 |
+| ff_cold | 146.4 | 9.42 | 87.2 | 63.5 / 63.1 | 64.6 / 64.5 | 50.4 | 1.81 |
+| ff_hot | 224.4 | 16.28 | 113.1 | 65.0 / 61.9 | 66.2 / 66.1 | 43.3 | 1.53 |
+
+CI's `noise`, `rejection` and `swing` runs (build/signoff/pegged_ota/spec/BENCH/CORNER*/post.log); extracted core, other blocks schematic, open loop with the `ac` bench's loads and DC servo. Noise: an estimate from `.noise` (ngspice has no periodic noise analysis), the amplifier's own, referred to its input pins (the 1 kOhm source resistors noiseless; they add 5.8 nV/√Hz at 27 C), integrated from 1 Hz to the same run's UGB. PSRR and CMRR: the differential gain over the path from vdd and from the input common mode to the differential output, the least over six fixed-seed mismatch samples (nominal devices show none). Slew: open-loop overdrive, 20–80% of the swing. Swing: where the open-loop incremental gain has fallen 6 dB, the smaller side doubled.
 <!-- end: views -->
 
 ## Offset before and after calibration
@@ -157,18 +188,18 @@ controller:
 <!-- by doc/datasheet.py on 2026-12-25; edit the generator, not this table -->
 | corner | spread | draws | ≤ 0.6 mV | ≤ 0.3 mV | worst offset after, mV | its raw offset, mV | code |
 |---|---|---|---|---|---|---|---|
-| tt | normal | 500 | 100.0% | 99.8% | 0.309 | -0.817 | +1 |
-| tt | uniform | 500 | 100.0% | 100.0% | 0.290 | -0.798 | +1 |
-| ss_cold | normal | 500 | 100.0% | 100.0% | 0.244 | -1.358 | +4 |
-| ss_cold | uniform | 500 | 100.0% | 100.0% | 0.248 | -1.755 | +5 |
-| ss_hot | normal | 500 | 100.0% | 86.2% | 0.384 | -0.384 | +0 |
-| ss_hot | uniform | 500 | 100.0% | 88.0% | 0.390 | -9.923 | +15 |
-| ff_cold | normal | 500 | 100.0% | 100.0% | 0.217 | +0.584 | -2 |
-| ff_cold | uniform | 500 | 100.0% | 100.0% | 0.215 | +8.198 | -21 |
-| ff_hot | normal | 500 | 100.0% | 88.0% | 0.396 | -0.958 | +2 |
-| ff_hot | uniform | 500 | 100.0% | 86.2% | 0.382 | -7.829 | +11 |
+| tt | normal | 500 | 100.0% | 100.0% | 0.273 | +1.647 | -3 |
+| tt | uniform | 500 | 100.0% | 100.0% | 0.273 | +0.651 | -2 |
+| ss_cold | normal | 500 | 100.0% | 100.0% | 0.260 | -1.218 | +2 |
+| ss_cold | uniform | 500 | 100.0% | 100.0% | 0.263 | +2.953 | -7 |
+| ss_hot | normal | 500 | 100.0% | 99.8% | 0.315 | -0.315 | +0 |
+| ss_hot | uniform | 500 | 100.0% | 100.0% | 0.292 | -11.837 | +25 |
+| ff_cold | normal | 500 | 100.0% | 100.0% | 0.258 | +0.646 | -2 |
+| ff_cold | uniform | 500 | 100.0% | 100.0% | 0.249 | +6.774 | -14 |
+| ff_hot | normal | 500 | 100.0% | 100.0% | 0.284 | -1.652 | +3 |
+| ff_hot | uniform | 500 | 100.0% | 99.8% | 0.317 | +9.512 | -20 |
 
-From `make yield` (sweeps/yield.py), build/yield/yield.json of 2026-12-25 14:16 on the tree 87c9a32; the full record with the code histograms and the sources of every spread is doc/yield.md.
+From `make yield` (sweeps/yield.py), build/yield/yield.json of 2026-12-25 18:00 on the tree 2111ba8; the full record with the code histograms and the sources of every spread is doc/yield.md.
 <!-- end: yield -->
 
 The model's decision sees the latch's offset divided by one clock period of open-loop
@@ -204,11 +235,11 @@ command, and compares their 0.1% settling times (`model_settling`, at most 15%).
 <!-- by doc/datasheet.py on 2026-12-25; edit the generator, not this table -->
 | corner | A0 dB | GBW MHz | p2 MHz | Cin fF | slew V/us | swing V | LSB mV (+/−) | core settling ns | model settling ns | error % |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 67.82 | 56.49 | 252 | 962 | 38.5 | -1.19 … +1.19 | 0.5085 / 0.5085 | 61.3 | 56.3 | 8.2 |
-| ss_cold | 66.48 | 64.22 | 285 | 1031 | 31.1 | -0.95 … +0.95 | 0.4005 / 0.4005 | 56.6 | 52.3 | 7.6 |
-| ss_hot | 62.61 | 36.74 | 203 | 958 | 26.5 | -0.94 … +0.94 | 0.6875 / 0.6875 | 89.5 | 87.0 | 2.8 |
-| ff_cold | 71.66 | 82.10 | 294 | 996 | 50.4 | -1.31 … +1.31 | 0.4006 / 0.4006 | 44.4 | 38.9 | 12.3 |
-| ff_hot | 66.82 | 47.54 | 197 | 970 | 43.3 | -1.31 … +1.31 | 0.6771 / 0.6771 | 68.3 | 65.5 | 4.1 |
+| tt | 67.82 | 56.49 | 252 | 962 | 38.5 | -1.19 … +1.19 | 0.4588 / 0.4588 | 61.3 | 56.3 | 8.2 |
+| ss_cold | 66.48 | 64.22 | 285 | 1031 | 31.1 | -0.95 … +0.95 | 0.4638 / 0.4638 | 56.6 | 52.3 | 7.6 |
+| ss_hot | 62.61 | 36.74 | 203 | 958 | 26.5 | -0.94 … +0.94 | 0.4628 / 0.4628 | 89.5 | 87.0 | 2.8 |
+| ff_cold | 71.66 | 82.10 | 294 | 996 | 50.4 | -1.31 … +1.31 | 0.4539 / 0.4539 | 44.4 | 38.9 | 12.3 |
+| ff_hot | 66.82 | 47.54 | 197 | 970 | 43.3 | -1.31 … +1.31 | 0.4546 / 0.4546 | 68.3 | 65.5 | 4.1 |
 
 Parameters read at each corner by the `model` bench (model/model_bench.py) from its own runs of the blocks (extracted core, schematic bias, DAC, switch, latch), as the CI run left them in build/signoff/pegged_ota/spec/model/CORNER/.
 <!-- end: model -->
@@ -230,11 +261,11 @@ over the shortest half period that a 40–60% duty allows):
 <!-- by doc/datasheet.py on 2026-12-25; edit the generator, not this table -->
 | figure | value | run |
 |---|---|---|
-| sar_tb failures | 0  | `.ci/run` on a clean clone of 60f85a7 (7 min 7 s), `sar_tb` |
-| sar_reset unknown outputs | 0  | `.ci/run` on a clean clone of 60f85a7 (7 min 7 s), `sar_reset` |
-| worst setup slack, slow and fast, 5% derate | 18.75 ns | `.ci/run` on a clean clone of 60f85a7 (7 min 7 s), `sar_flow` |
-| worst hold slack, slow and fast, 5% derate | 0.1147 ns | `.ci/run` on a clean clone of 60f85a7 (7 min 7 s), `sar_flow` |
-| routing violations (DRC and antenna) | 0  | `.ci/run` on a clean clone of 60f85a7 (7 min 7 s), `sar_flow` |
+| sar_tb failures | 0  | `.ci/run` on a clean clone of 5e31348 with an empty HOME (20 min 26 s, both README commands), `sar_tb` |
+| sar_reset unknown outputs | 0  | `.ci/run` on a clean clone of 5e31348 with an empty HOME (20 min 26 s, both README commands), `sar_reset` |
+| worst setup slack, slow and fast, 5% derate | 18.75 ns | `.ci/run` on a clean clone of 5e31348 with an empty HOME (20 min 26 s, both README commands), `sar_flow` |
+| worst hold slack, slow and fast, 5% derate | 0.1147 ns | `.ci/run` on a clean clone of 5e31348 with an empty HOME (20 min 26 s, both README commands), `sar_flow` |
+| routing violations (DRC and antenna) | 0  | `.ci/run` on a clean clone of 5e31348 with an empty HOME (20 min 26 s, both README commands), `sar_flow` |
 <!-- end: logic -->
 
 The worst setup-side slack is the bound on pg's release reaching every reset pin (20 ns, pg
