@@ -109,6 +109,10 @@ same table, the figures per corner, the model's parameters, the 500-draw calibra
 Run: `.ci/run` on a clean clone of 5e31348 with an empty HOME (20 min 26 s, both README commands): `signoff run signoff/pegged_ota.toml` (build/signoff/pegged_ota/spec/values.csv) and `signoff run signoff/ota_core.toml`; all 25 source files that signoff lists as the runs' inputs equal this tree's (b1af960 with uncommitted changes); changed since 5e31348: tests/test_views.py. Verdicts: pegged_ota SIGNOFF PASS, ota_core SIGNOFF PASS. Planted faults: sar_magnitude_wrong_compare caught (by spec:sar_bench); ref_divider_wrong_tap caught (by spec:trim_range); dac_sign_swapped caught (by spec:function_tt); pair_drain_wrong_side caught (by lvs:ota_core).
 <!-- end: results -->
 
+The same `.ci/run` on a clean clone of b548ec2 (the commit that carries these tables; it changes
+documents, plots and one test helper after 5e31348) with an empty HOME: 12 min 31 s, SIGNOFF
+PASS for both configurations, build/signoff/*/spec/values.csv identical to 5e31348's.
+
 Outside CI (recorded with their commands and dates): `make yield` (the calibration yield on the
 model, doc/yield.md and the datasheet); `make crossings` (each block's shortest bench at the
 ranges' crossings, extracted core) and `make cal-range` (test offsets of about ±10.6 mV at
