@@ -3,6 +3,7 @@
 #                 calibrating at typical (done time, code, offset before and after)
 #   make test     the measurement tests, every configuration in signoff/ through `signoff run`,
 #                 and the list of what is still open (signoff/pending)
+#   make layout   every drawn block from its Magic script into build/layout/ (GDS and LEF)
 #   make sizing   gm/ID sweeps of sg13_lv behind the sizes in spice/ (doc/design-notes.md)
 #   make crossings  each block's shortest bench at the ranges' crossings, outside CI
 #                 (sweeps/crossings.toml); table into doc/design-notes.md
@@ -65,19 +66,24 @@ crossings: rtl layout
 cal-range: rtl
 	$(PYTHON) sweeps/cal_range.py
 
-# the drawn OTA core: Magic with the kit's generators, then EXTBlock/nSD on the resistors
+# the drawn blocks: one Magic script a block (layout/CELL.tcl, sharing layout/prims.tcl), each
+# writing build/layout/CELL.gds and its LEF abstract build/layout/CELL.lef; then EXTBlock/nSD on
+# the resistors of the blocks that have rppd or rhigh (layout/fix_gds.py)
 MAGIC ?= magic
 PYTHON_EXE ?= python3
-layout: build/layout/ota_core.gds
-build/layout/ota_core.gds: layout/ota_core.tcl layout/fix_gds.py
-	@mkdir -p $(@D); rm -f $@
-	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/ota_core.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
-	@grep -q '^ota_core: bounding box' build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
-	$(PYTHON_EXE) layout/fix_gds.py $@
+LAYOUTS := $(sort $(basename $(notdir $(filter-out layout/prims.tcl,$(wildcard layout/*.tcl)))))
+RES_CELLS := ota_core trim_ref
+layout: $(LAYOUTS:%=build/layout/%.gds)
+build/layout/%.gds: layout/%.tcl layout/prims.tcl layout/fix_gds.py
+	@mkdir -p $(@D); rm -f $@ $(@:.gds=.lef)
+	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc $< > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
+	@grep -q '^$*: bounding box' build/layout/$*.log || { tail -20 build/layout/$*.log; exit 1; }
+	@test -s $(@:.gds=.lef) || { echo "layout: $* wrote no LEF"; exit 1; }
+	$(if $(filter $*,$(RES_CELLS)),$(PYTHON_EXE) layout/fix_gds.py $@)
 
-# the committed picture of the drawn core (doc/layout_ota_core.png)
+# the committed pictures of the drawn blocks (doc/layout_CELL.png)
 layout-png: layout
-	$(PYTHON_EXE) layout/plot_layout.py build/layout/ota_core.gds doc/layout_ota_core.png
+	@set -e; for c in $(LAYOUTS); do $(PYTHON_EXE) layout/plot_layout.py build/layout/$$c.gds doc/layout_$$c.png; done
 
 clean:
 	rm -rf build

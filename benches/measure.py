@@ -3,8 +3,10 @@
 
 Each deck simulates and writes its vectors with ngspice `wrdata` (one x column, a header of
 names); this program reads them and prints the bench's figures as "name = value", in the
-row's unit. It is the project's only measurement code, and tests/test_measure.py holds it to
-known answers. Anything it cannot read or decide is an error (exit 1), never a figure.
+row's unit. It measures the whole circuit's benches (tests/test_measure.py holds it to known
+answers); the drift command and the drawn blocks' own bench programs (benches/drift.py, dac_step.py,
+ref_vr.py, latch_time.py) are measurement code too, each with its own tests. Anything it
+cannot read or decide is an error (exit 1), never a figure.
 
     python3 benches/measure.py BENCH [DIR]      DIR defaults to $SIGNOFF_DIR, else "."
 """
@@ -678,6 +680,28 @@ BENCHES = {"ac": ac, "core_ac": core_ac, "loop": loop, "step": step, "cmstep": c
            "noise": noise, "rejection": rejection, "swing": swing}
 
 
+def print_figures(figs):
+    for k, v in figs.items():
+        print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
+
+
+def block_main(prog, argv, compute):
+    """The command line of a drawn block's own bench program: `prog [DIR]`, DIR defaulting to
+    $SIGNOFF_DIR, else "."; compute(DIR) gives {name: value}, printed as "name = value". Exit 2
+    on a wrong command line, 1 on anything the measurement cannot read or decide."""
+    if len(argv) > 2:
+        print(f"usage: {prog} [DIR]", file=sys.stderr)
+        return 2
+    d = argv[1] if len(argv) == 2 else os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        figs = compute(d)
+    except MeasureError as e:
+        print(f"{prog}: {e}", file=sys.stderr)
+        return 1
+    print_figures(figs)
+    return 0
+
+
 def main(argv):
     if len(argv) not in (2, 3) or argv[1] not in BENCHES:
         print(f"usage: measure.py {{{'|'.join(BENCHES)}}} [DIR]", file=sys.stderr)
@@ -688,8 +712,7 @@ def main(argv):
     except MeasureError as e:
         print(f"measure.py {argv[1]}: {e}", file=sys.stderr)
         return 1
-    for k, v in figs.items():
-        print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
+    print_figures(figs)
     return 0
 
 

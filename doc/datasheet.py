@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Generator of the datasheet's tables and PNG plots (`make datasheet`), from the run folders
-that `signoff run` (as `make test` and CI run it) leaves (build/signoff/pegged_ota/, build/signoff/ota_core/) and from
+that `signoff run` (as `make test` and CI run it) leaves (build/signoff/pegged_ota/ and
+build/signoff/CELL/ for each drawn block) and from
 `make yield` (build/yield/yield.json). It simulates nothing itself.
 
 Writes, each between its markers '<!-- generated: NAME -->' and '<!-- end: NAME -->':
@@ -13,12 +14,14 @@ Writes, each between its markers '<!-- generated: NAME -->' and '<!-- end: NAME 
                        drift            the offset over temperature after one calibration and
                                         the LSB at -40, 27 and 125 C (CI's `drift` runs)
                        views            noise, PSRR, CMRR, slew rate and output swing per corner
+                       drawn            each drawn block's area, wiring capacitance and checks
 and the plots
     doc/ac_tt.png          open-loop Bode plot of the extracted core at tt (CI's `ac` run)
     doc/step_tt.png        the 0.4 V step at tt: extracted core (CI's `step`) and model (`model`)
     doc/cal_tt.png         the whole circuit calibrating at tt, seed 1 (CI's `cal`)
     doc/yield_hist.png     offset after calibration over 500 model draws a corner (make yield)
-    doc/layout_ota_core.png  the drawn core (layout/plot_layout.py on build/layout/ota_core.gds)
+    doc/layout_CELL.png    each drawn block: ota_core, trim_dac, trim_ref, sa_latch
+                           (layout/plot_layout.py on build/layout/CELL.gds)
 A run folder or figure that is missing stops it (run `make test` and `make yield` first).
 
     python3 doc/datasheet.py ["where the run was made" [COMMIT]]
@@ -35,10 +38,13 @@ import re
 import subprocess
 import sys
 
-import matplotlib
 
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
+def pyplot():
+    """matplotlib's pyplot, loaded when a plot is drawn (the tables need no matplotlib)."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    return plt
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
@@ -49,7 +55,7 @@ CORE_RUN = os.path.join(ROOT, "build", "signoff", "ota_core")
 YIELD = os.path.join(ROOT, "build", "yield", "yield.json")
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 
-EXT = "extracted core; bias, reference, DAC, switch, latch schematic"
+EXT = "extracted core, DAC, reference and latch; bias and switch schematic"
 NOISE = EXT + "; estimate from .noise"
 COSIM = EXT + "; trim_sar RTL co-simulated"
 # row -> (source, bench that printed it), in the specification's order, then the project's own
@@ -58,7 +64,7 @@ ROWS = [
     ("offset_cal", COSIM, "cal"), ("done_time", COSIM, "cal"), ("settling", EXT, "step"),
     ("power", EXT, "power"), ("trim_range", EXT, "trim"), ("headroom", EXT, "headroom"),
     ("function_tt", COSIM, "cal"), ("function", COSIM, "cal"), ("startup", EXT, "startup"),
-    ("model_settling", "model against the extracted core (same corner)", "model"),
+    ("model_settling", "model against the extracted blocks (same corner)", "model"),
     ("sar_bench", "trim_sar RTL around the model, Icarus", "sar_tb"),
     ("sar_reset", "trim_sar RTL, Icarus", "sar_reset"),
     ("sar_setup_slack", "trim_sar after the stock flow, routed, extracted parasitics", "sar_flow"),
@@ -133,7 +139,8 @@ def worst(vals, lo, hi, name=None):
         return max(vals, key=lambda v: v[1])
     if lo is not None and hi is None:
         return min(vals, key=lambda v: v[1])
-    return max(vals, key=lambda v: v[1])
+    # both bounds: the figure nearest either of them
+    return min(vals, key=lambda v: min(v[1] - lo, hi - v[1]))
 
 
 WHERE = {"sar_bench": "RTL, no analog corner", "sar_reset": "RTL, no analog corner",
@@ -184,7 +191,8 @@ def results_table(vals, core_vals, lim, report):
     out.append(f"| core_ugbw (ota_core.toml) | ≥ {lo:g} {unit} | {fmt(v)} {u} | {where} | "
                f"{'yes' if v >= lo else '**no**'} | extracted core alone | `core_ac`, "
                f"{len(core_vals['core_ugbw'])} runs |")
-    n, differ = same_inputs(report, core_report())
+    out += block_lines()
+    n, differ = same_inputs(report, core_report(), *(block_report(c) for c in BLOCKS))
     same = (f"all {n} source files that signoff lists as the runs' inputs equal this tree's "
             f"({tree()})" if not differ else
             f"{len(differ)} of the {n} source files that signoff lists as the runs' inputs differ "
@@ -199,9 +207,98 @@ def results_table(vals, core_vals, lim, report):
                  f"configurations ({', '.join(DESIGN)}) differs from {RUN_COMMIT}" if not changed
                  else f"; changed since {RUN_COMMIT}: " + ", ".join(changed))
     out.append("")
-    out.append(f"Run: {RUN_LABEL}: {stamp} and `signoff run signoff/ota_core.toml`; {same}. "
-               f"Verdicts: pegged_ota SIGNOFF {report['verdict']}, ota_core SIGNOFF "
-               f"{core_report()['verdict']}. Planted faults: " + "; ".join(fault_lines()) + ".")
+    verdicts = ", ".join(f"{c} SIGNOFF {block_report(c)['verdict']}" for c in DRAWN)
+    out.append(f"Run: {RUN_LABEL}: {stamp} and `signoff run signoff/CELL.toml` for each drawn "
+               f"block ({', '.join(DRAWN)}); {same}. Verdicts: pegged_ota SIGNOFF "
+               f"{report['verdict']}, {verdicts}. Planted faults: " + "; ".join(fault_lines()) + ".")
+    return "\n".join(out)
+
+
+# the drawn blocks other than the core, each with its configuration of kind analog and one row
+# of the project's own on the block alone (signoff/CELL.toml, run folder build/signoff/CELL/)
+BLOCKS = ["trim_dac", "trim_ref", "sa_latch"]
+DRAWN = ["ota_core"] + BLOCKS
+
+
+def block_run(cell):
+    return os.path.join(ROOT, "build", "signoff", cell)
+
+
+def block_rows(cell):
+    """(row, min, max, unit, bench, stretch) of a block's own configuration, in its order."""
+    import tomllib
+    with open(os.path.join(ROOT, "signoff", f"{cell}.toml"), "rb") as f:
+        doc = tomllib.load(f)
+    benches = [b["name"] for b in doc.get("bench", [])]
+    rows = []
+    for s in doc.get("spec", []):
+        bench = s["figure"].split(".")[0]
+        if bench not in benches:
+            raise DataError(f"signoff/{cell}.toml: row {s['name']} reads {s['figure']}, no such bench")
+        rows.append((s["name"], s.get("min"), s.get("max"), s.get("unit", ""), bench,
+                     s.get("stretch", False)))
+    if not rows:
+        raise DataError(f"signoff/{cell}.toml has no row of its own")
+    return rows
+
+
+def block_report(cell):
+    with open(need(os.path.join(block_run(cell), "report.json"))) as f:
+        return json.load(f)
+
+
+def block_lines():
+    """The results table's lines for the blocks' own rows (worst over corners and samples)."""
+    out = []
+    for cell in BLOCKS:
+        vals = values(block_run(cell))
+        for name, lo, hi, unit, bench, stretch in block_rows(cell):
+            if name not in vals:
+                raise DataError(f"row {name} has no value in build/signoff/{cell}")
+            n = len(vals[name])
+            if lo is None and hi is None:
+                # reported: the span over the runs, no worst direction
+                a = min(vals[name], key=lambda v: v[1])
+                b = max(vals[name], key=lambda v: v[1])
+                out.append(f"| {name} ({cell}.toml) | reported, never gates | {fmt(a[1])}–{fmt(b[1])} "
+                           f"{a[2]} | {a[0]} to {b[0]} | — | extracted {cell} alone | `{bench}`, "
+                           f"{n} run{'s' if n > 1 else ''} |")
+                continue
+            where, v, u = worst(vals[name], lo, hi)
+            ok = all((lo is None or x >= lo) and (hi is None or x <= hi) for _, x, _ in vals[name])
+            limit = " and ".join(x for x in ((f"≥ {lo:g} {unit}" if lo is not None else ""),
+                                              (f"≤ {hi:g} {unit}" if hi is not None else "")) if x)
+            if stretch:
+                limit += " (stretch)"
+            met = "yes" if ok else ("no (stretch)" if stretch else "**no**")
+            out.append(f"| {name} ({cell}.toml) | {limit} | {fmt(v)} {u} | {where} | "
+                       f"{met} | extracted {cell} alone | `{bench}`, "
+                       f"{n} run{'s' if n > 1 else ''} |")
+    return out
+
+
+def drawn_table():
+    """Each drawn block: area (lvs), wiring capacitance (pex), the drawn checks' verdicts."""
+    out = ["| block | area um² | wiring capacitance fF | DRC | LVS | LEF | verdict | layout |",
+           "|---|---|---|---|---|---|---|---|"]
+    for cell in DRAWN:
+        rep = block_report(cell)
+        fig = rep["figures"]
+        for key in (f"{cell}.area_um2", f"{cell}.wiring_fF"):
+            if key not in fig:
+                raise DataError(f"build/signoff/{cell}/report.json has no figure {key}")
+        st = []
+        for chk in ("drc", "lvs", "lef"):
+            if chk not in rep["checks"]:
+                raise DataError(f"build/signoff/{cell}/report.json has no {chk} check")
+            st.append(rep["checks"][chk]["status"])
+        out.append(f"| {cell} | {fig[f'{cell}.area_um2']:.0f} | {fig[f'{cell}.wiring_fF']:.0f} | "
+                   f"{st[0]} | {st[1]} | {st[2]} | SIGNOFF {rep['verdict']} | "
+                   f"`layout/{cell}.tcl`, doc/layout_{cell}.png |")
+    out.append("")
+    out.append(f"Run: {RUN_LABEL}: `signoff run signoff/CELL.toml` for each block "
+               "(build/signoff/CELL/report.json: lvs gives the area, pex the wiring capacitance "
+               "of the extracted netlist that every bench simulates).")
     return "\n".join(out)
 
 
@@ -221,7 +318,7 @@ def core_report():
 
 def fault_lines():
     out = []
-    for path in (RUN, CORE_RUN):
+    for path in [RUN] + [block_run(c) for c in DRAWN]:
         with open(need(os.path.join(path, "report.json"))) as f:
             rep = json.load(f)
         for it in rep["checks"]["faults"]["items"]:
@@ -253,7 +350,7 @@ def corners_table():
                    f"{tr['lsb_mv']:.4f} | {tr['shift_pos_mv']:+.3f} | {tr['shift_neg_mv']:+.3f} |")
     out.append("")
     out.append("Corners: tt 1.2 V 27 C; ss_cold 1.08 V −40 C; ss_hot 1.08 V 125 C; ff_cold 1.32 V "
-               "−40 C; ff_hot 1.32 V 125 C. Extracted core, other blocks schematic; CI's `ac`, "
+               "−40 C; ff_hot 1.32 V 125 C. Extracted core, DAC, reference and latch; bias and switch schematic; CI's `ac`, "
                "`loop`, `step` and `trim` runs (build/signoff/pegged_ota/spec/BENCH/CORNER/post.log).")
     return "\n".join(out)
 
@@ -275,7 +372,7 @@ def model_table():
                    f"{f['t_settle_model_ns']:.1f} | {f['settle_err_pct']:.1f} |")
     out.append("")
     out.append("Parameters read at each corner by the `model` bench (model/model_bench.py) from its "
-               "own runs of the blocks (extracted core, schematic bias, DAC, switch, latch), as the "
+               "own runs of the blocks (extracted core, DAC, reference and latch; schematic bias and switch), as the "
                "CI run left them in build/signoff/pegged_ota/spec/model/CORNER/.")
     return "\n".join(out)
 
@@ -325,7 +422,7 @@ def drift_table():
     out.append("CI's `drift` runs (benches/drift.py; build/signoff/pegged_ota/spec/drift/CORNER*/"
                "command.log), every run at each process and supply (the rows draw six fixed-seed "
                "mismatch samples and no nominal run): tt at 1.2 V, ss_cold's process at 1.08 V, ff_cold's at 1.32 V, each at "
-               "−40, 27 and 125 C in one run. Extracted core; bias, reference, DAC and switch "
+               "−40, 27 and 125 C in one run. Extracted core, reference and DAC; bias and switch "
                "schematic. For each raw offset (the sample's own, and temperature-flat bench "
                "offsets of ±5 and ±10 mV) the nearest code is found at each temperature and read at "
                "all three; the worst magnitude is printed. The LSB is the mean step over ±31.")
@@ -351,7 +448,7 @@ def views_table():
                    f"{least['cmrr_1mhz_db']:.1f} | {sw['slew_vpus']:.1f} | {sw['swing_vpp']:.2f} |")
     out.append("")
     out.append("CI's `noise`, `rejection` and `swing` runs (build/signoff/pegged_ota/spec/BENCH/"
-               "CORNER*/post.log); extracted core, other blocks schematic, open loop with the `ac` "
+               "CORNER*/post.log); extracted core, DAC, reference and latch, bias and switch schematic, open loop with the `ac` "
                "bench's loads and DC servo. Noise: an estimate from `.noise` (ngspice has no "
                "periodic noise analysis), the amplifier's own, referred to its input pins (the 1 "
                "kOhm source resistors noiseless; they add 5.8 nV/√Hz at 27 C), integrated from 1 Hz "
@@ -399,6 +496,7 @@ def ac_plot():
     tab = measure.read_table(need(os.path.join(d, "ac.dat")))
     figs = measure.ac(d)
     f = tab["frequency"]
+    plt = pyplot()
     fig, ax = plt.subplots(2, 1, figsize=(7, 5), sharex=True)
     for mag, ph, lab in ((tab["hmag"], tab["hph"], "source to outputs (the rows)"),
                          (tab["cmag"], tab["cph"], "core's own, gates to outputs")):
@@ -425,6 +523,7 @@ def step_plot():
     core = measure.read_table(need(os.path.join(RUN, "spec", "step", "tt", "step.dat")))
     model = measure.read_table(need(os.path.join(RUN, "spec", "model", "tt", "model_step.dat")))
     f = model_figures("tt")
+    plt = pyplot()
     fig, ax = plt.subplots(1, 2, figsize=(9, 3.6))
     for tab, lab in ((core, "extracted core (CI `step`)"), (model, "model (CI `model`)")):
         t = [x * 1e9 for x in tab["time"]]
@@ -459,6 +558,7 @@ def cal_plot():
     for i in range(len(t)):
         mag = sum((1 if tab[f"t{k}"][i] > 0.6 else 0) << k for k in range(5))
         code.append(mag if tab["t5"][i] > 0.6 else -mag)
+    plt = pyplot()
     fig = plt.figure(figsize=(9, 7.5))
     gs = fig.add_gridspec(4, 2, height_ratios=[1, 1.2, 1, 1.4])
     a0 = fig.add_subplot(gs[0, :])
@@ -500,6 +600,7 @@ def yield_plot():
     with open(need(YIELD)) as f:
         y = json.load(f)
     spreads = sorted({r["spread"] for r in y["results"]})
+    plt = pyplot()
     fig, ax = plt.subplots(1, len(spreads), figsize=(4.5 * len(spreads), 3.4), squeeze=False)
     for k, sp in enumerate(spreads):
         a = ax[0][k]
@@ -521,10 +622,11 @@ def yield_plot():
 
 
 def layout_plot():
-    gds = need(os.path.join(ROOT, "build", "layout", "ota_core.gds"))
     py = os.environ.get("PYTHON_EXE", "python3")
-    subprocess.run([py, os.path.join(ROOT, "layout", "plot_layout.py"), gds,
-                    os.path.join(ROOT, "doc", "layout_ota_core.png")], check=True)
+    for cell in DRAWN:
+        gds = need(os.path.join(ROOT, "build", "layout", f"{cell}.gds"))
+        subprocess.run([py, os.path.join(ROOT, "layout", "plot_layout.py"), gds,
+                        os.path.join(ROOT, "doc", f"layout_{cell}.png")], check=True)
 
 
 RUN_LABEL = "`make test`"
@@ -552,6 +654,7 @@ def main():
     splice("doc/datasheet.md", "yield", yield_table())
     splice("doc/datasheet.md", "drift", drift_table())
     splice("doc/datasheet.md", "views", views_table())
+    splice("doc/datasheet.md", "drawn", drawn_table())
     ac_plot()
     step_plot()
     cal_plot()

@@ -1,6 +1,6 @@
-"""Draw doc/layout_ota_core.png from the built GDS (make layout-png).
+"""Draw a drawn block's picture doc/layout_CELL.png from its built GDS (make layout-png).
 
-The picture in doc/ is generated: run `make layout-png` after `make layout` to renew it.
+The pictures in doc/ are generated: run `make layout-png` after `make layout` to renew them.
 KLayout's own view with the kit's layer colours (sg13g2.lyp), all hierarchy levels shown.
 Usage: $PYTHON_EXE layout/plot_layout.py build/layout/ota_core.gds doc/layout_ota_core.png
 """
@@ -9,7 +9,7 @@ import sys
 
 import klayout.lay as lay
 
-WIDTH_PX, HEIGHT_PX = 900, 1000
+WIDTH_PX = 900          # the height follows the cell's aspect, within 300..1000 px
 # layers left out so that the devices and wires stay readable: the fill-like implant and
 # marker layers that cover whole cells
 HIDE = {"pSD", "nSD", "EXTBlock", "SalBlock", "Recog", "TEXT", "PolyRes", "RES"}
@@ -36,7 +36,9 @@ def main(gds, png):
         it.next()
     view.max_hier()
     view.zoom_fit()
-    view.save_image(png, WIDTH_PX, HEIGHT_PX)
+    box = view.active_cellview().layout().top_cell().dbbox()
+    height = int(min(1000, max(300, round(WIDTH_PX * box.height() / box.width() * 1.05))))
+    view.save_image(png, WIDTH_PX, height)
     print(f"plot_layout: wrote {png}")
 
 

@@ -5,7 +5,7 @@ Runs each block's shortest bench once at each crossing corner of sweeps/crossing
 `signoff sim sweeps/crossings.toml BENCH --corner C -j 1` (one ngspice thread a run, at most
 three runs at once), in a snapshot of the tree taken at the start (its files, tracked and
 untracked but not ignored, as the working tree holds them, plus build/rtl and the drawn
-core's GDS, copied into build/sweeps/crossings/tree), so that every run sees the same sources;
+blocks' GDS, copied into build/sweeps/crossings/tree), so that every run sees the same sources;
 reads the figures that benches/measure.py printed into each run's post.log, holds them to the locked rows' limits (typed in below with their row names) and
 writes the table into doc/design-notes.md, between the markers of the section
 "## Crossings (outside CI)" (made at the end of the file if it is missing; text outside the
@@ -19,6 +19,7 @@ import datetime
 import os
 import subprocess
 import sys
+import tomllib
 
 from sweeplib import NOTES, ROOT, copy_tree, read_figures, tree, write_section
 
@@ -65,9 +66,19 @@ ROWS = {
 }
 
 
+def drawn():
+    """The layouts that sweeps/crossings.toml simulates (its [[cell]] layout keys)."""
+    with open(os.path.join(ROOT, CONFIG), "rb") as f:
+        cells = tomllib.load(f).get("cell", [])
+    gds = [c["layout"] for c in cells if c.get("layout")]
+    if not gds:
+        raise RuntimeError(f"{CONFIG} names no drawn block")
+    return gds
+
+
 def snapshot():
-    """Copy the tree's files as they stand now, build/rtl and the drawn core's GDS, into TREE."""
-    copy_tree(TREE, ("build/rtl/trim_sar_cosim.vvp", "build/layout/ota_core.gds"))
+    """Copy the tree's files as they stand now, build/rtl and the drawn blocks' GDS, into TREE."""
+    copy_tree(TREE, ("build/rtl/trim_sar_cosim.vvp", *drawn()))
 
 
 def run(bench, corner):
@@ -182,9 +193,10 @@ def main():
     head = [BEGIN,
             f"Run: `make crossings` (sweeps/crossings.py, each bench by `signoff sim {CONFIG} "
             "BENCH --corner C -j 1`), "
-            f"{stamp} (machine time), on a snapshot of tree {at_tree}. The OTA core is its extracted "
-            "layout (build/layout/ota_core.gds, capacitance only); the other blocks are their "
-            "schematics in spice/, with estimated wire loads. Limits are the locked rows'; "
+            f"{stamp} (machine time), on a snapshot of tree {at_tree}. The drawn blocks are their "
+            f"extracted layouts ({', '.join(drawn())}, capacitance only); the other blocks are "
+            "their schematics in spice/, and the wires between blocks carry the top netlist's "
+            "estimated loads. Limits are the locked rows'; "
             "`cal` is the whole circuit with trim_sar co-simulated, two fixed mismatch seeds "
             "(signoff's smallest sampled run: a row needs 2 samples or more, and `--samples 1` "
             "is refused). Crossings:",

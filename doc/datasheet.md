@@ -10,8 +10,9 @@ The code then holds until the next power-good. The DAC's reference is a replica 
 pair driven by a fixed ratio of vcm (`spice/trim_ref.sp`), so the trim's LSB follows the pair's
 transconductance: the calibration made at power-up holds as the die heats.
 
-Every figure below names its source — **extracted** (the OTA core's extracted layout with the
-bias mirror, DAC reference, DAC, switch and latch as schematics), **model** (the real-number model,
+Every figure below names its source — **extracted** (the extracted layouts of the OTA core,
+the trim DAC, its reference and the latch, with the bias mirror and the input switch as
+schematics), **model** (the real-number model,
 `model/pegged_ota_model.sv`), **RTL** (the controller in Icarus) or **flow** (the controller
 after the kit's stock OpenROAD flow) — and the run that made it. The tables between the
 `generated` markers are written by `doc/datasheet.py` (`make datasheet`) from the run folders
@@ -61,54 +62,63 @@ Counted in rising clk edges after pg's rise (rtl/trim_sar.sv):
 ## Results
 
 <!-- generated: results -->
-<!-- by doc/datasheet.py on 2026-12-25; edit the generator, not this table -->
+<!-- by doc/datasheet.py on 2026-12-26; edit the generator, not this table -->
 | row | limit | worst figure | where | met | source | run |
 |---|---|---|---|---|---|---|
-| dc_gain | ≥ 60 dB | 62.61 dB | ss_hot | yes | extracted core; bias, reference, DAC, switch, latch schematic | `ac`, 5 runs |
-| ugbw | ≥ 35 MHz | 37.47 MHz | ss_hot | yes | extracted core; bias, reference, DAC, switch, latch schematic | `ac`, 5 runs |
-| pm_diff | ≥ 60 deg | 87.73 deg | ff_hot | yes | extracted core; bias, reference, DAC, switch, latch schematic | `loop`, 5 runs |
-| pm_cm | ≥ 50 deg | 59.03 deg | ff_hot | yes | extracted core; bias, reference, DAC, switch, latch schematic | `loop`, 5 runs |
-| offset_cal | ≤ 0.6 mV | 0.2253 mV | ff_hot sample 4 | yes | extracted core; bias, reference, DAC, switch, latch schematic; trim_sar RTL co-simulated | `cal`, 30 runs |
-| done_time | ≤ 12 us | 8.602 us | ss_cold sample 3 | yes | extracted core; bias, reference, DAC, switch, latch schematic; trim_sar RTL co-simulated | `cal`, 30 runs |
-| settling | ≤ 120 ns | 89.49 ns | ss_hot | yes | extracted core; bias, reference, DAC, switch, latch schematic | `step`, 5 runs |
-| power | ≤ 0.8 mW | 0.7451 mW | tt | yes | extracted core; bias, reference, DAC, switch, latch schematic | `power`, 1 run |
-| trim_range | ≥ 12 mV | 14.07 mV | ff_cold | yes | extracted core; bias, reference, DAC, switch, latch schematic | `trim`, 5 runs |
-| headroom | ≥ 0 mV | 73.41 mV | ss_cold | yes | extracted core; bias, reference, DAC, switch, latch schematic | `headroom`, 1 run |
-| function_tt | ≤ 0.6 mV | 0.1748 mV | tt sample 2 | yes | extracted core; bias, reference, DAC, switch, latch schematic; trim_sar RTL co-simulated | `cal`, 3 runs |
-| function | ≤ 0.6 mV | 0.2157 mV | ss_cold sample 2 | yes | extracted core; bias, reference, DAC, switch, latch schematic; trim_sar RTL co-simulated | `cal`, 15 runs |
-| startup | ≤ 2 us | 1.191 us | ss_cold | yes | extracted core; bias, reference, DAC, switch, latch schematic | `startup`, 5 runs |
-| model_settling | ≤ 15 % | 12.33 % | ff_cold | yes | model against the extracted core (same corner) | `model`, 5 runs |
+| dc_gain | ≥ 60 dB | 62.61 dB | ss_hot | yes | extracted core, DAC, reference and latch; bias and switch schematic | `ac`, 5 runs |
+| ugbw | ≥ 35 MHz | 37.44 MHz | ss_hot | yes | extracted core, DAC, reference and latch; bias and switch schematic | `ac`, 5 runs |
+| pm_diff | ≥ 60 deg | 87.55 deg | ff_hot | yes | extracted core, DAC, reference and latch; bias and switch schematic | `loop`, 5 runs |
+| pm_cm | ≥ 50 deg | 58.98 deg | ff_hot | yes | extracted core, DAC, reference and latch; bias and switch schematic | `loop`, 5 runs |
+| offset_cal | ≤ 0.6 mV | 0.2169 mV | ss_cold sample 2 | yes | extracted core, DAC, reference and latch; bias and switch schematic; trim_sar RTL co-simulated | `cal`, 30 runs |
+| done_time | ≤ 12 us | 8.602 us | ff_cold sample 5 | yes | extracted core, DAC, reference and latch; bias and switch schematic; trim_sar RTL co-simulated | `cal`, 30 runs |
+| settling | ≤ 120 ns | 89.49 ns | ss_hot | yes | extracted core, DAC, reference and latch; bias and switch schematic | `step`, 5 runs |
+| power | ≤ 0.8 mW | 0.7451 mW | tt | yes | extracted core, DAC, reference and latch; bias and switch schematic | `power`, 1 run |
+| trim_range | ≥ 12 mV | 14.07 mV | ff_cold | yes | extracted core, DAC, reference and latch; bias and switch schematic | `trim`, 5 runs |
+| headroom | ≥ 0 mV | 73.41 mV | ss_cold | yes | extracted core, DAC, reference and latch; bias and switch schematic | `headroom`, 1 run |
+| function_tt | ≤ 0.6 mV | 0.04243 mV | tt sample 3 | yes | extracted core, DAC, reference and latch; bias and switch schematic; trim_sar RTL co-simulated | `cal`, 3 runs |
+| function | ≤ 0.6 mV | 0.2169 mV | ss_cold sample 2 | yes | extracted core, DAC, reference and latch; bias and switch schematic; trim_sar RTL co-simulated | `cal`, 15 runs |
+| startup | ≤ 2 us | 1.191 us | ss_cold | yes | extracted core, DAC, reference and latch; bias and switch schematic | `startup`, 5 runs |
+| model_settling | ≤ 15 % | 12.14 % | ff_cold | yes | model against the extracted blocks (same corner) | `model`, 5 runs |
 | sar_bench | ≤ 0  | 0  | RTL, no analog corner | yes | trim_sar RTL around the model, Icarus | `sar_tb`, 1 run |
 | sar_reset | ≤ 0  | 0  | RTL, no analog corner | yes | trim_sar RTL, Icarus | `sar_reset`, 1 run |
 | sar_setup_slack | ≥ 0 ns | 18.75 ns | slow and fast Liberty | yes | trim_sar after the stock flow, routed, extracted parasitics | `sar_flow`, 1 run |
 | sar_hold_slack | ≥ 0 ns | 0.1147 ns | slow and fast Liberty | yes | trim_sar after the stock flow, routed, extracted parasitics | `sar_flow`, 1 run |
 | sar_route | ≤ 0  | 0  | routed once | yes | trim_sar after the stock flow, routed | `sar_flow`, 1 run |
-| offset_cal_stretch | ≤ 0.3 mV (stretch) | 0.2253 mV | ff_hot sample 4 | yes | extracted core; bias, reference, DAC, switch, latch schematic; trim_sar RTL co-simulated | `cal`, 30 runs |
-| offset_before | reported, never gates | 2.309 mV | ff_hot sample 3 | — | extracted core; bias, reference, DAC, switch, latch schematic; trim_sar RTL co-simulated | `cal`, 30 runs |
-| nondominant_pole | ≥ 3  | 3.152  | ff_cold | yes | extracted core; bias, reference, DAC, switch, latch schematic | `ac`, 5 runs |
-| cm_settle | ≤ 3  | 3  | tt | yes | extracted core; bias, reference, DAC, switch, latch schematic | `cmstep`, 5 runs |
-| trim_range_mismatch | ≥ 12 mV | 13.73 mV | ff_cold sample 5 | yes | extracted core; bias, reference, DAC, switch, latch schematic | `trim`, 30 runs |
-| offset_drift | ≤ 0.6 mV | 0.4364 mV | tt sample 6 | yes | extracted core; bias, reference, DAC, switch, latch schematic | `drift`, 18 runs |
-| lsb_tempco | ≤ 1.5 % | 0.9957 % | ff_cold sample 5 | yes | extracted core; bias, reference, DAC, switch, latch schematic | `drift`, 18 runs |
-| offset_drift_10mv | reported, never gates | 0.5799 mV | ff_cold sample 5 | — | extracted core; bias, reference, DAC, switch, latch schematic | `drift`, 18 runs |
-| noise_1khz | reported, never gates | 237.4 nV/rtHz | ss_hot | — | extracted core; bias, reference, DAC, switch, latch schematic; estimate from .noise | `noise`, 5 runs |
-| noise_1mhz | reported, never gates | 17.12 nV/rtHz | ss_hot | — | extracted core; bias, reference, DAC, switch, latch schematic; estimate from .noise | `noise`, 5 runs |
-| noise_integrated | reported, never gates | 113.1 uV | ff_hot | — | extracted core; bias, reference, DAC, switch, latch schematic; estimate from .noise | `noise`, 5 runs |
-| psrr_dc | reported, never gates | 58.71 dB | ss_cold sample 6 | — | extracted core; bias, reference, DAC, switch, latch schematic | `rejection`, 30 runs |
-| psrr_1mhz | reported, never gates | 58.45 dB | ss_cold sample 6 | — | extracted core; bias, reference, DAC, switch, latch schematic | `rejection`, 30 runs |
-| cmrr_dc | reported, never gates | 59.47 dB | ss_cold sample 6 | — | extracted core; bias, reference, DAC, switch, latch schematic | `rejection`, 30 runs |
-| cmrr_1mhz | reported, never gates | 59.45 dB | ss_cold sample 6 | — | extracted core; bias, reference, DAC, switch, latch schematic | `rejection`, 30 runs |
-| slew_rate | reported, never gates | 26.54 V/us | ss_hot | — | extracted core; bias, reference, DAC, switch, latch schematic | `swing`, 5 runs |
-| output_swing | reported, never gates | 1.165 V | ss_hot | — | extracted core; bias, reference, DAC, switch, latch schematic | `swing`, 5 runs |
+| offset_cal_stretch | ≤ 0.3 mV (stretch) | 0.2169 mV | ss_cold sample 2 | yes | extracted core, DAC, reference and latch; bias and switch schematic; trim_sar RTL co-simulated | `cal`, 30 runs |
+| offset_before | reported, never gates | 1.64 mV | ff_hot sample 2 | — | extracted core, DAC, reference and latch; bias and switch schematic; trim_sar RTL co-simulated | `cal`, 30 runs |
+| nondominant_pole | ≥ 3  | 3.063  | ff_cold | yes | extracted core, DAC, reference and latch; bias and switch schematic | `ac`, 5 runs |
+| cm_settle | ≤ 3  | 3  | tt | yes | extracted core, DAC, reference and latch; bias and switch schematic | `cmstep`, 5 runs |
+| trim_range_mismatch | ≥ 12 mV | 13.88 mV | ff_cold sample 6 | yes | extracted core, DAC, reference and latch; bias and switch schematic | `trim`, 30 runs |
+| offset_drift | ≤ 0.6 mV | 0.4958 mV | tt sample 2 | yes | extracted core, DAC, reference and latch; bias and switch schematic | `drift`, 18 runs |
+| lsb_tempco | ≤ 1.5 % | 0.8903 % | ff_cold sample 2 | yes | extracted core, DAC, reference and latch; bias and switch schematic | `drift`, 18 runs |
+| offset_drift_10mv | reported, never gates | 0.4908 mV | tt sample 2 | — | extracted core, DAC, reference and latch; bias and switch schematic | `drift`, 18 runs |
+| noise_1khz | reported, never gates | 237.4 nV/rtHz | ss_hot | — | extracted core, DAC, reference and latch; bias and switch schematic; estimate from .noise | `noise`, 5 runs |
+| noise_1mhz | reported, never gates | 17.12 nV/rtHz | ss_hot | — | extracted core, DAC, reference and latch; bias and switch schematic; estimate from .noise | `noise`, 5 runs |
+| noise_integrated | reported, never gates | 113.1 uV | ff_hot | — | extracted core, DAC, reference and latch; bias and switch schematic; estimate from .noise | `noise`, 5 runs |
+| psrr_dc | reported, never gates | 63.48 dB | ss_cold sample 4 | — | extracted core, DAC, reference and latch; bias and switch schematic | `rejection`, 30 runs |
+| psrr_1mhz | reported, never gates | 60.77 dB | ss_hot sample 5 | — | extracted core, DAC, reference and latch; bias and switch schematic | `rejection`, 30 runs |
+| cmrr_dc | reported, never gates | 64.64 dB | ss_cold sample 4 | — | extracted core, DAC, reference and latch; bias and switch schematic | `rejection`, 30 runs |
+| cmrr_1mhz | reported, never gates | 64.57 dB | ss_cold sample 4 | — | extracted core, DAC, reference and latch; bias and switch schematic | `rejection`, 30 runs |
+| slew_rate | reported, never gates | 26.44 V/us | ss_hot | — | extracted core, DAC, reference and latch; bias and switch schematic | `swing`, 5 runs |
+| output_swing | reported, never gates | 1.165 V | ss_hot | — | extracted core, DAC, reference and latch; bias and switch schematic | `swing`, 5 runs |
 | core_ugbw (ota_core.toml) | ≥ 35 MHz | 38.27 MHz | ss_hot | yes | extracted core alone | `core_ac`, 5 runs |
+| dac_step (trim_dac.toml) | ≤ 0.25 LSB | 0.06758 LSB | ss_cold sample 1 | yes | extracted trim_dac alone | `dac_step`, 30 runs |
+| ref_vr_ratio (trim_ref.toml) | ≤ 1 % | 0.07862 % | ff_hot | yes | extracted trim_ref alone | `ref_vr`, 5 runs |
+| ref_drains (trim_ref.toml) | ≤ 60 mV | 48.48 mV | ss_hot | yes | extracted trim_ref alone | `ref_vr`, 5 runs |
+| ref_idac (trim_ref.toml) | reported, never gates | 1.344–2.318 uA | ss_hot to ff_cold | — | extracted trim_ref alone | `ref_vr`, 5 runs |
+| ref_vr_eff (trim_ref.toml) | ≥ 57.4 mV and ≤ 67.4 mV | 60.56 mV | ff_cold | yes | extracted trim_ref alone | `ref_vr`, 5 runs |
+| latch_decision (sa_latch.toml) | ≤ 20 ns | 3.322 ns | ss_hot | yes | extracted sa_latch alone | `latch_time`, 5 runs |
+| latch_cin (sa_latch.toml) | ≤ 20 fF (stretch) | 62.54 fF | ff_cold | no (stretch) | extracted sa_latch alone | `latch_time`, 5 runs |
 
-Run: `.ci/run` on a clean clone of 5e31348 with an empty HOME (20 min 26 s, both README commands): `signoff run signoff/pegged_ota.toml` (build/signoff/pegged_ota/spec/values.csv) and `signoff run signoff/ota_core.toml`; all 25 source files that signoff lists as the runs' inputs equal this tree's (b1af960 with uncommitted changes); changed since 5e31348: tests/test_views.py. Verdicts: pegged_ota SIGNOFF PASS, ota_core SIGNOFF PASS. Planted faults: sar_magnitude_wrong_compare caught (by spec:sar_bench); ref_divider_wrong_tap caught (by spec:trim_range); dac_sign_swapped caught (by spec:function_tt); pair_drain_wrong_side caught (by lvs:ota_core).
+Run: `.ci/run` on a clean clone of 64f9adc with an empty HOME (25 min 30 s, both README commands): `signoff run signoff/pegged_ota.toml` (build/signoff/pegged_ota/spec/values.csv) and `signoff run signoff/CELL.toml` for each drawn block (ota_core, trim_dac, trim_ref, sa_latch); all 34 source files that signoff lists as the runs' inputs equal this tree's (64f9adc); no file of the design, its benches, model, logic, layout script or configurations (spice, benches, model, rtl, tb, flow, layout, signoff, tests, Makefile) differs from 64f9adc. Verdicts: pegged_ota SIGNOFF PASS, ota_core SIGNOFF PASS, trim_dac SIGNOFF PASS, trim_ref SIGNOFF PASS, sa_latch SIGNOFF PASS. Planted faults: sar_magnitude_wrong_compare caught (by spec:sar_bench); ref_divider_wrong_tap caught (by spec:trim_range); dac_sign_swapped caught (by spec:function_tt); pair_drain_wrong_side caught (by lvs:ota_core); dac_unit_wrong_weight caught (by lvs:trim_dac); dac_sign_swapped caught (by spec:dac_step); ref_divider_wrong_tap caught (by spec:ref_vr_ratio).
 <!-- end: results -->
 
-Sources: "extracted core; bias, reference, DAC, switch, latch schematic" is the whole circuit on
-transistors with the OTA core's extracted layout (Magic, capacitance only) and the other blocks
-as schematics with junction areas and estimated wire loads; signoff's own table calls such
-rows "met on the schematic" because not every block is drawn. `core_ugbw` is the core alone.
+Sources: "extracted core, DAC, reference and latch; bias and switch schematic" is the whole
+circuit on transistors with the extracted layouts (Magic, capacitance only) of the four drawn
+blocks, the bias mirror and the input switch as schematics with junction areas, and the top
+netlist's estimated loads on the wires between blocks; signoff's own table calls such rows "met
+on the schematic" because not every block is drawn. `core_ugbw` is the core alone; each drawn
+block's own row (`signoff/CELL.toml`) is that block's extraction alone.
 The mismatch rows (`offset_cal`, `done_time`, `offset_before`, the stretch row) run six fixed
 seeds at each corner, `function_tt` and `function` three; `trim_range_mismatch` and the
 rejection rows six at each corner; `offset_drift`, `lsb_tempco` and `offset_drift_10mv` six at
@@ -119,16 +129,16 @@ or the largest (noise, offsets) over the runs.
 ## Figures against corner and temperature
 
 <!-- generated: corners -->
-<!-- by doc/datasheet.py on 2026-12-25; edit the generator, not this table -->
+<!-- by doc/datasheet.py on 2026-12-26; edit the generator, not this table -->
 | corner | gain dB | UGB MHz | PM diff deg | PM CM deg | settling ns | trim range mV | LSB mV | shift +31 mV | shift −31 mV |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 67.82 | 57.30 | 90.7 | 78.5 | 61.3 | 14.223 | 0.4588 | +14.223 | -14.223 |
-| ss_cold | 66.48 | 68.09 | 93.4 | 88.4 | 56.6 | 14.377 | 0.4638 | +14.377 | -14.377 |
-| ss_hot | 62.61 | 37.47 | 89.9 | 72.5 | 89.5 | 14.348 | 0.4628 | +14.348 | -14.348 |
-| ff_cold | 71.66 | 80.13 | 90.9 | 79.9 | 44.4 | 14.071 | 0.4539 | +14.071 | -14.071 |
-| ff_hot | 66.82 | 46.88 | 87.7 | 59.0 | 68.3 | 14.092 | 0.4546 | +14.092 | -14.092 |
+| tt | 67.82 | 57.25 | 90.5 | 78.4 | 61.1 | 14.223 | 0.4588 | +14.223 | -14.223 |
+| ss_cold | 66.48 | 68.07 | 93.2 | 88.3 | 56.6 | 14.377 | 0.4638 | +14.377 | -14.377 |
+| ss_hot | 62.61 | 37.44 | 89.8 | 72.5 | 89.5 | 14.348 | 0.4628 | +14.348 | -14.348 |
+| ff_cold | 71.66 | 80.06 | 90.7 | 79.8 | 44.1 | 14.071 | 0.4539 | +14.071 | -14.071 |
+| ff_hot | 66.82 | 46.82 | 87.5 | 59.0 | 68.1 | 14.091 | 0.4545 | +14.091 | -14.091 |
 
-Corners: tt 1.2 V 27 C; ss_cold 1.08 V −40 C; ss_hot 1.08 V 125 C; ff_cold 1.32 V −40 C; ff_hot 1.32 V 125 C. Extracted core, other blocks schematic; CI's `ac`, `loop`, `step` and `trim` runs (build/signoff/pegged_ota/spec/BENCH/CORNER/post.log).
+Corners: tt 1.2 V 27 C; ss_cold 1.08 V −40 C; ss_hot 1.08 V 125 C; ff_cold 1.32 V −40 C; ff_hot 1.32 V 125 C. Extracted core, DAC, reference and latch; bias and switch schematic; CI's `ac`, `loop`, `step` and `trim` runs (build/signoff/pegged_ota/spec/BENCH/CORNER/post.log).
 <!-- end: corners -->
 
 The trim range no longer grows with temperature: the DAC's unit current is the output of a
@@ -144,14 +154,14 @@ calibrates (the nearest code, as the `cal` bench shows calibration lands on) at 
 `lsb_tempco` (≤ 1.5%) of the project's own; ±10 mV raw offsets are reported.
 
 <!-- generated: drift -->
-<!-- by doc/datasheet.py on 2026-12-25; edit the generator, not this table -->
+<!-- by doc/datasheet.py on 2026-12-26; edit the generator, not this table -->
 | process, supply | runs | LSB −40 / 27 / 125 C, mV | LSB change, worst % | offset read at another temperature, worst mV (seeds, ±5 mV) | the same, ±10 mV |
 |---|---|---|---|---|---|
-| tt | 6 | 0.4524–0.4693 / 0.4513–0.4657 / 0.4518–0.4643 | 0.87 | 0.436 | 0.549 |
-| ss_cold | 6 | 0.4558–0.4729 / 0.4556–0.4697 / 0.4564–0.4686 | 0.67 | 0.418 | 0.519 |
-| ff_cold | 6 | 0.4457–0.4625 / 0.4447–0.4593 / 0.4481–0.4607 | 1.00 | 0.413 | 0.580 |
+| tt | 6 | 0.4551–0.4743 / 0.4539–0.4702 / 0.4541–0.4671 | 0.86 | 0.496 | 0.491 |
+| ss_cold | 6 | 0.4586–0.4772 / 0.4583–0.4743 / 0.4588–0.4715 | 0.62 | 0.455 | 0.284 |
+| ff_cold | 6 | 0.4482–0.4678 / 0.4472–0.4637 / 0.4504–0.4634 | 0.89 | 0.441 | 0.392 |
 
-CI's `drift` runs (benches/drift.py; build/signoff/pegged_ota/spec/drift/CORNER*/command.log), every run at each process and supply (the rows draw six fixed-seed mismatch samples and no nominal run): tt at 1.2 V, ss_cold's process at 1.08 V, ff_cold's at 1.32 V, each at −40, 27 and 125 C in one run. Extracted core; bias, reference, DAC and switch schematic. For each raw offset (the sample's own, and temperature-flat bench offsets of ±5 and ±10 mV) the nearest code is found at each temperature and read at all three; the worst magnitude is printed. The LSB is the mean step over ±31.
+CI's `drift` runs (benches/drift.py; build/signoff/pegged_ota/spec/drift/CORNER*/command.log), every run at each process and supply (the rows draw six fixed-seed mismatch samples and no nominal run): tt at 1.2 V, ss_cold's process at 1.08 V, ff_cold's at 1.32 V, each at −40, 27 and 125 C in one run. Extracted core, reference and DAC; bias and switch schematic. For each raw offset (the sample's own, and temperature-flat bench offsets of ±5 and ±10 mV) the nearest code is found at each temperature and read at all three; the worst magnitude is printed. The LSB is the mean step over ±31.
 <!-- end: drift -->
 
 With the flat reference of stage 3, calibrated at −40 C and read at 125 C the offset reached
@@ -162,16 +172,16 @@ With the flat reference of stage 3, calibrated at −40 C and read at 125 C the 
 Reported figures, no limit (the rows `noise_*`, `psrr_*`, `cmrr_*`, `slew_rate`, `output_swing`).
 
 <!-- generated: views -->
-<!-- by doc/datasheet.py on 2026-12-25; edit the generator, not this table -->
+<!-- by doc/datasheet.py on 2026-12-26; edit the generator, not this table -->
 | corner | noise 1 kHz nV/√Hz | noise 1 MHz nV/√Hz | noise 1 Hz–UGB uV rms | PSRR DC / 1 MHz dB (least of the seeds) | CMRR DC / 1 MHz dB (least) | slew V/us (slower edge) | swing V p-p diff. |
 |---|---|---|---|---|---|---|---|
-| tt | 182.8 | 12.32 | 95.4 | 61.7 / 61.1 | 62.6 / 62.5 | 38.5 | 1.62 |
-| ss_cold | 154.6 | 10.29 | 88.0 | 58.7 / 58.4 | 59.5 / 59.5 | 31.1 | 1.32 |
-| ss_hot | 237.4 | 17.12 | 106.9 | 60.3 / 59.3 | 61.0 / 60.9 | 26.5 | 1.17 |
-| ff_cold | 146.4 | 9.42 | 87.2 | 63.5 / 63.1 | 64.6 / 64.5 | 50.4 | 1.81 |
-| ff_hot | 224.4 | 16.28 | 113.1 | 65.0 / 61.9 | 66.2 / 66.1 | 43.3 | 1.53 |
+| tt | 182.8 | 12.32 | 95.5 | 66.5 / 63.6 | 67.9 / 67.8 | 38.4 | 1.62 |
+| ss_cold | 154.6 | 10.29 | 88.1 | 63.5 / 62.4 | 64.6 / 64.6 | 31.0 | 1.32 |
+| ss_hot | 237.4 | 17.12 | 107.0 | 65.2 / 60.8 | 66.4 / 66.2 | 26.4 | 1.17 |
+| ff_cold | 146.4 | 9.42 | 87.3 | 68.3 / 66.1 | 70.0 / 69.9 | 50.4 | 1.81 |
+| ff_hot | 224.4 | 16.28 | 113.1 | 70.0 / 63.1 | 72.0 / 71.6 | 43.2 | 1.53 |
 
-CI's `noise`, `rejection` and `swing` runs (build/signoff/pegged_ota/spec/BENCH/CORNER*/post.log); extracted core, other blocks schematic, open loop with the `ac` bench's loads and DC servo. Noise: an estimate from `.noise` (ngspice has no periodic noise analysis), the amplifier's own, referred to its input pins (the 1 kOhm source resistors noiseless; they add 5.8 nV/√Hz at 27 C), integrated from 1 Hz to the same run's UGB. PSRR and CMRR: the differential gain over the path from vdd and from the input common mode to the differential output, the least over six fixed-seed mismatch samples (nominal devices show none). Slew: open-loop overdrive, 20–80% of the swing. Swing: where the open-loop incremental gain has fallen 6 dB, the smaller side doubled.
+CI's `noise`, `rejection` and `swing` runs (build/signoff/pegged_ota/spec/BENCH/CORNER*/post.log); extracted core, DAC, reference and latch, bias and switch schematic, open loop with the `ac` bench's loads and DC servo. Noise: an estimate from `.noise` (ngspice has no periodic noise analysis), the amplifier's own, referred to its input pins (the 1 kOhm source resistors noiseless; they add 5.8 nV/√Hz at 27 C), integrated from 1 Hz to the same run's UGB. PSRR and CMRR: the differential gain over the path from vdd and from the input common mode to the differential output, the least over six fixed-seed mismatch samples (nominal devices show none). Slew: open-loop overdrive, 20–80% of the swing. Swing: where the open-loop incremental gain has fallen 6 dB, the smaller side doubled.
 <!-- end: views -->
 
 ## Offset before and after calibration
@@ -185,21 +195,21 @@ Over the whole trim range and many draws the calibration is judged on the model 
 controller:
 
 <!-- generated: yield -->
-<!-- by doc/datasheet.py on 2026-12-25; edit the generator, not this table -->
+<!-- by doc/datasheet.py on 2026-12-26; edit the generator, not this table -->
 | corner | spread | draws | ≤ 0.6 mV | ≤ 0.3 mV | worst offset after, mV | its raw offset, mV | code |
 |---|---|---|---|---|---|---|---|
-| tt | normal | 500 | 100.0% | 100.0% | 0.273 | +1.647 | -3 |
-| tt | uniform | 500 | 100.0% | 100.0% | 0.273 | +0.651 | -2 |
-| ss_cold | normal | 500 | 100.0% | 100.0% | 0.260 | -1.218 | +2 |
-| ss_cold | uniform | 500 | 100.0% | 100.0% | 0.263 | +2.953 | -7 |
-| ss_hot | normal | 500 | 100.0% | 99.8% | 0.315 | -0.315 | +0 |
-| ss_hot | uniform | 500 | 100.0% | 100.0% | 0.292 | -11.837 | +25 |
-| ff_cold | normal | 500 | 100.0% | 100.0% | 0.258 | +0.646 | -2 |
-| ff_cold | uniform | 500 | 100.0% | 100.0% | 0.249 | +6.774 | -14 |
-| ff_hot | normal | 500 | 100.0% | 100.0% | 0.284 | -1.652 | +3 |
-| ff_hot | uniform | 500 | 100.0% | 99.8% | 0.317 | +9.512 | -20 |
+| tt | normal | 500 | 100.0% | 100.0% | 0.264 | -1.124 | +3 |
+| tt | uniform | 500 | 100.0% | 100.0% | 0.264 | +2.956 | -7 |
+| ss_cold | normal | 500 | 100.0% | 100.0% | 0.275 | -1.206 | +2 |
+| ss_cold | uniform | 500 | 100.0% | 100.0% | 0.281 | +11.274 | -23 |
+| ss_hot | normal | 500 | 100.0% | 99.8% | 0.317 | -0.317 | +0 |
+| ss_hot | uniform | 500 | 100.0% | 99.8% | 0.311 | -9.923 | +21 |
+| ff_cold | normal | 500 | 100.0% | 100.0% | 0.267 | -1.208 | +2 |
+| ff_cold | uniform | 500 | 100.0% | 100.0% | 0.254 | +3.026 | -6 |
+| ff_hot | normal | 500 | 100.0% | 100.0% | 0.277 | +1.191 | -2 |
+| ff_hot | uniform | 500 | 100.0% | 100.0% | 0.298 | -1.560 | +4 |
 
-From `make yield` (sweeps/yield.py), build/yield/yield.json of 2026-12-25 18:00 on the tree 2111ba8; the full record with the code histograms and the sources of every spread is doc/yield.md.
+From `make yield` (sweeps/yield.py), build/yield/yield.json of 2026-12-26 02:13 on the tree 7fb9949; the full record with the code histograms and the sources of every spread is doc/yield.md.
 <!-- end: yield -->
 
 The model's decision sees the latch's offset divided by one clock period of open-loop
@@ -232,16 +242,16 @@ equation. The `model` bench takes its parameters at each corner from its own run
 command, and compares their 0.1% settling times (`model_settling`, at most 15%).
 
 <!-- generated: model -->
-<!-- by doc/datasheet.py on 2026-12-25; edit the generator, not this table -->
+<!-- by doc/datasheet.py on 2026-12-26; edit the generator, not this table -->
 | corner | A0 dB | GBW MHz | p2 MHz | Cin fF | slew V/us | swing V | LSB mV (+/−) | core settling ns | model settling ns | error % |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 67.82 | 56.49 | 252 | 962 | 38.5 | -1.19 … +1.19 | 0.4588 / 0.4588 | 61.3 | 56.3 | 8.2 |
-| ss_cold | 66.48 | 64.22 | 285 | 1031 | 31.1 | -0.95 … +0.95 | 0.4638 / 0.4638 | 56.6 | 52.3 | 7.6 |
-| ss_hot | 62.61 | 36.74 | 203 | 958 | 26.5 | -0.94 … +0.94 | 0.4628 / 0.4628 | 89.5 | 87.0 | 2.8 |
-| ff_cold | 71.66 | 82.10 | 294 | 996 | 50.4 | -1.31 … +1.31 | 0.4539 / 0.4539 | 44.4 | 38.9 | 12.3 |
-| ff_hot | 66.82 | 47.54 | 197 | 970 | 43.3 | -1.31 … +1.31 | 0.4546 / 0.4546 | 68.3 | 65.5 | 4.1 |
+| tt | 67.82 | 56.46 | 244 | 962 | 38.4 | -1.19 … +1.19 | 0.4588 / 0.4588 | 61.1 | 56.2 | 8.1 |
+| ss_cold | 66.48 | 64.18 | 277 | 1031 | 31.1 | -0.95 … +0.95 | 0.4638 / 0.4638 | 56.6 | 52.2 | 7.7 |
+| ss_hot | 62.61 | 36.71 | 197 | 958 | 26.4 | -0.94 … +0.94 | 0.4628 / 0.4628 | 89.5 | 86.9 | 2.9 |
+| ff_cold | 71.66 | 82.05 | 285 | 996 | 50.4 | -1.31 … +1.31 | 0.4539 / 0.4539 | 44.1 | 38.8 | 12.1 |
+| ff_hot | 66.82 | 47.51 | 191 | 970 | 43.2 | -1.31 … +1.31 | 0.4545 / 0.4545 | 68.1 | 65.4 | 4.0 |
 
-Parameters read at each corner by the `model` bench (model/model_bench.py) from its own runs of the blocks (extracted core, schematic bias, DAC, switch, latch), as the CI run left them in build/signoff/pegged_ota/spec/model/CORNER/.
+Parameters read at each corner by the `model` bench (model/model_bench.py) from its own runs of the blocks (extracted core, DAC, reference and latch; schematic bias and switch), as the CI run left them in build/signoff/pegged_ota/spec/model/CORNER/.
 <!-- end: model -->
 
 The model settles a little faster than the core at every corner: its two-pole transfer has no
@@ -258,14 +268,14 @@ slow and fast, 5% derate, a 400 ns clock with a 50% waveform so that half-cycle 
 over the shortest half period that a 40–60% duty allows):
 
 <!-- generated: logic -->
-<!-- by doc/datasheet.py on 2026-12-25; edit the generator, not this table -->
+<!-- by doc/datasheet.py on 2026-12-26; edit the generator, not this table -->
 | figure | value | run |
 |---|---|---|
-| sar_tb failures | 0  | `.ci/run` on a clean clone of 5e31348 with an empty HOME (20 min 26 s, both README commands), `sar_tb` |
-| sar_reset unknown outputs | 0  | `.ci/run` on a clean clone of 5e31348 with an empty HOME (20 min 26 s, both README commands), `sar_reset` |
-| worst setup slack, slow and fast, 5% derate | 18.75 ns | `.ci/run` on a clean clone of 5e31348 with an empty HOME (20 min 26 s, both README commands), `sar_flow` |
-| worst hold slack, slow and fast, 5% derate | 0.1147 ns | `.ci/run` on a clean clone of 5e31348 with an empty HOME (20 min 26 s, both README commands), `sar_flow` |
-| routing violations (DRC and antenna) | 0  | `.ci/run` on a clean clone of 5e31348 with an empty HOME (20 min 26 s, both README commands), `sar_flow` |
+| sar_tb failures | 0  | `.ci/run` on a clean clone of 64f9adc with an empty HOME (25 min 30 s, both README commands), `sar_tb` |
+| sar_reset unknown outputs | 0  | `.ci/run` on a clean clone of 64f9adc with an empty HOME (25 min 30 s, both README commands), `sar_reset` |
+| worst setup slack, slow and fast, 5% derate | 18.75 ns | `.ci/run` on a clean clone of 64f9adc with an empty HOME (25 min 30 s, both README commands), `sar_flow` |
+| worst hold slack, slow and fast, 5% derate | 0.1147 ns | `.ci/run` on a clean clone of 64f9adc with an empty HOME (25 min 30 s, both README commands), `sar_flow` |
+| routing violations (DRC and antenna) | 0  | `.ci/run` on a clean clone of 64f9adc with an empty HOME (25 min 30 s, both README commands), `sar_flow` |
 <!-- end: logic -->
 
 The worst setup-side slack is the bound on pg's release reaching every reset pin (20 ns, pg
@@ -273,6 +283,29 @@ being asynchronous and synchronised); the worst clocked path, cmp to trim[4] ove
 has 178.7 ns of slack, and the worst hold is an output (cal) at the fast corner (the same run's
 6_finish.rpt and 6_corner_slack.rpt: setup 18.75 / 19.51 ns and hold 0.355 / 0.115 ns at the
 slow / fast corner).
+
+## Drawn blocks
+
+The OTA core, the trim DAC, its reference and the latch are drawn in Magic from the kit's
+device generators, one short script a block (`layout/CELL.tcl`, `make layout`), each judged
+alone by its configuration of kind analog (`signoff/CELL.toml`: the kit's KLayout DRC deck,
+netgen LVS against the block's schematic, the LEF abstract, and one row of the project's own
+on the block's extracted netlist at all five corners). Every bench of the whole circuit
+simulates their extractions (capacitance only). The bias mirror and the input switch stay
+schematics with junction areas; the wires between blocks keep the top netlist's estimated
+loads (nothing draws the top yet).
+
+<!-- generated: drawn -->
+<!-- by doc/datasheet.py on 2026-12-26; edit the generator, not this table -->
+| block | area um² | wiring capacitance fF | DRC | LVS | LEF | verdict | layout |
+|---|---|---|---|---|---|---|---|
+| ota_core | 9113 | 638 | pass | pass | pass | SIGNOFF PASS | `layout/ota_core.tcl`, doc/layout_ota_core.png |
+| trim_dac | 33034 | 1274 | pass | pass | pass | SIGNOFF PASS | `layout/trim_dac.tcl`, doc/layout_trim_dac.png |
+| trim_ref | 10885 | 685 | pass | pass | pass | SIGNOFF PASS | `layout/trim_ref.tcl`, doc/layout_trim_ref.png |
+| sa_latch | 980 | 78 | pass | pass | pass | SIGNOFF PASS | `layout/sa_latch.tcl`, doc/layout_sa_latch.png |
+
+Run: `.ci/run` on a clean clone of 64f9adc with an empty HOME (25 min 30 s, both README commands): `signoff run signoff/CELL.toml` for each block (build/signoff/CELL/report.json: lvs gives the area, pex the wiring capacitance of the extracted netlist that every bench simulates).
+<!-- end: drawn -->
 
 ## Plots
 
@@ -294,10 +327,17 @@ The drawn OTA core (layout/ota_core.tcl, 90.9 × 100.2 um):
 
 ![layout](layout_ota_core.png)
 
+The trim DAC (layout/trim_dac.tcl), its reference (layout/trim_ref.tcl) and the latch
+(layout/sa_latch.tcl):
+
+![trim DAC layout](layout_trim_dac.png)
+![reference layout](layout_trim_ref.png)
+![latch layout](layout_sa_latch.png)
+
 ## What is not covered
 
 What is still open stands in `signoff/pending`, which CI prints: the chopped background trim
-(a later stage) and the latch's input capacitance against the plan's 20 fF. The DAC, its
-reference, the switch, latch and bias are not drawn; their rows are judged with estimated wire
-loads. Noise is an estimate from `.noise`; the calibration's decisions on transistors are
+(a later stage) and the latch's input capacitance against the plan's 20 fF. The bias mirror
+and the input switch are not drawn, nor is the top (the wires between blocks carry estimated
+loads). Noise is an estimate from `.noise`; the calibration's decisions on transistors are
 noiseless (ngspice's devices are silent in transient).
