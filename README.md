@@ -122,7 +122,7 @@ same table, the figures per corner, the model's parameters, the 500-draw calibra
 | latch_decision (sa_latch.toml) | ≤ 20 ns | 3.322 ns | ss_hot | yes | extracted sa_latch alone | `latch_time`, 5 runs |
 | latch_cin (sa_latch.toml) | ≤ 20 fF (stretch) | 62.54 fF | ff_cold | no (stretch) | extracted sa_latch alone | `latch_time`, 5 runs |
 
-Run: `.ci/run` on a clean clone of 64f9adc with an empty HOME (25 min 30 s, both README commands): `signoff run signoff/pegged_ota.toml` (build/signoff/pegged_ota/spec/values.csv) and `signoff run signoff/CELL.toml` for each drawn block (ota_core, trim_dac, trim_ref, sa_latch); all 34 source files that signoff lists as the runs' inputs equal this tree's (64f9adc); no file of the design, its benches, model, logic, layout script or configurations (spice, benches, model, rtl, tb, flow, layout, signoff, tests, Makefile) differs from 64f9adc. Verdicts: pegged_ota SIGNOFF PASS, ota_core SIGNOFF PASS, trim_dac SIGNOFF PASS, trim_ref SIGNOFF PASS, sa_latch SIGNOFF PASS. Planted faults: sar_magnitude_wrong_compare caught (by spec:sar_bench); ref_divider_wrong_tap caught (by spec:trim_range); dac_sign_swapped caught (by spec:function_tt); pair_drain_wrong_side caught (by lvs:ota_core); dac_unit_wrong_weight caught (by lvs:trim_dac); dac_sign_swapped caught (by spec:dac_step); ref_divider_wrong_tap caught (by spec:ref_vr_ratio).
+Run: `.ci/run` on a clean clone of 28c5a6d with an empty HOME (17 min 0 s, both README commands): `signoff run signoff/pegged_ota.toml` (build/signoff/pegged_ota/spec/values.csv) and `signoff run signoff/CELL.toml` for each drawn block (ota_core, trim_dac, trim_ref, sa_latch); all 34 source files that signoff lists as the runs' inputs equal this tree's (28c5a6d); no file of the design, its benches, model, logic, layout script or configurations (spice, benches, model, rtl, tb, flow, layout, signoff, tests, Makefile) differs from 28c5a6d. Verdicts: pegged_ota SIGNOFF PASS, ota_core SIGNOFF PASS, trim_dac SIGNOFF PASS, trim_ref SIGNOFF PASS, sa_latch SIGNOFF PASS. Planted faults: sar_magnitude_wrong_compare caught (by spec:sar_bench); ref_divider_wrong_tap caught (by spec:trim_range); dac_sign_swapped caught (by spec:function_tt); pair_drain_wrong_side caught (by lvs:ota_core); dac_unit_wrong_weight caught (by lvs:trim_dac); dac_sign_swapped caught (by spec:dac_step); ref_divider_wrong_tap caught (by spec:ref_vr_ratio).
 <!-- end: results -->
 
 Outside CI (recorded with their commands and dates): `make yield` (the calibration yield on the

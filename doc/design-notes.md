@@ -1127,11 +1127,11 @@ above):
 ## Stage 5: what extraction moved, row by row
 
 Stage 4: `.ci/run` on a clean clone of 5e31348 (the DAC, its reference and the latch as
-schematics with junction areas). Stage 5: `.ci/run` on a clean clone of d9da9af with an empty
-HOME (16 min 20 s, both README commands; SIGNOFF PASS for all five configurations): the same
-benches on the extracted DAC, reference and latch (the later runs on 2581ff5, 18 min 32 s, 7fb9949,
-23 min 50 s, and 64f9adc, 25 min 30 s, which the README's table names, wrote the same
-values.csv for all five configurations). The extracted
+schematics with junction areas). Stage 5: `.ci/run` on a clean clone of 28c5a6d with an empty
+HOME (17 min 0 s, both README commands; SIGNOFF PASS for all five configurations): the same
+benches on the extracted DAC, reference and latch (the README's table names this run; its tables,
+generated anew from it, print the same figures as those from earlier runs of the same sources
+that were never committed). The extracted
 core is in both. Worst figures
 over each row's corners and seeds, then the figures per corner for the rows that moved.
 
@@ -1167,7 +1167,7 @@ other seeds' (range 14.74 mV, LSB 0.4772 mV).
 
 ## Stage 5: the calibration yield on the drawn blocks (outside CI)
 
-`make yield` on the tree of d9da9af with CI's run folders of that commit (sweeps/yield.py; 938 s;
+`make yield` on the tree of 28c5a6d with CI's run folders of that commit (sweeps/yield.py; 967 s;
 doc/yield.md): the model's parameters, the LSB spread and the latch's offset and noise now come
 from the extracted DAC, reference and latch. ≤ 0.6 mV: 500/500 at every corner and spread;
 ≤ 0.3 mV: 500/500 at tt, ss_cold, ff_cold and ff_hot, 499/500 at ss_hot (both spreads, 0.317

@@ -10,7 +10,7 @@ of this stage's tree); in it the OTA core, the trim DAC, its reference and the l
 **extracted** layouts (capacitance only), the bias mirror and the switches schematics, and the
 wires between blocks keep the top netlist's estimated loads (signoff's table calls such rows
 "met on the schematic", since not every block is drawn). Since stage 5 the figures are from
-`.ci/run` on a clean clone of d9da9af; rows not touched by stage 5 keep their stage's run. Figures are the worst over the corners and
+`.ci/run` on a clean clone of 28c5a6d; rows not touched by stage 5 keep their stage's run. Figures are the worst over the corners and
 mismatch samples that the row names.
 
 | finding | test or run in the project | status |
