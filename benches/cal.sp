@@ -38,12 +38,14 @@ Sln outp fn loopc 0 bsw
 Rsp fp inp 1k
 Rsn fn inn 1k
 
+* background trim off (bgen and bgwin low): the foreground calibration alone
 Xdut vdd 0 ibias vcm clk pg inp inn outp outn done trim5 trim4 trim3 trim2 trim1 trim0
-+ pegged_ota
++ 0 0 bgbusy pegged_ota
 CLp outp 0 1p
 CLn outn 0 1p
 * the pins' loads: a logic input each
 Cdone done 0 5f
+Cbgbusy bgbusy 0 5f
 Ct5 trim5 0 5f
 Ct4 trim4 0 5f
 Ct3 trim3 0 5f
@@ -57,7 +59,9 @@ set wr_vecnames
 option numdgt=9
 save v(vdd) v(pg) v(done) v(xdut.eqb) v(xdut.lclkb) v(loopc) v(inp) v(inn) v(outp) v(outn)
 + v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-tran 1n 16.4u 0 2n
+* largest step 5 ns (2 ns until stage 6B): a run at tt, nominal devices, read every figure the
+* same to five digits in 63% of the time (48 s against 76 s), which CI's converter bench needs
+tran 1n 16.4u 0 5n
 let vid = v(inp) - v(inn)
 let vod = v(outp) - v(outn)
 let eqg = v(xdut.eqb)

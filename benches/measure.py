@@ -540,6 +540,215 @@ def cal(d, window=200e-9, residue_delay=20e-9, guard=20e-9):
             "code_mag": mag, "code_sign": 1 if bits[5] else -1}
 
 
+# ---------------------------------------------------------------- converter (stage 6B)
+# benches/converter.sp: the IP as the integrator of a first-order fully differential
+# switched-capacitor delta-sigma modulator, the background trim running in its reset windows.
+
+CONV_CS_OVER_CI = 0.5      # benches/converter.sp: Cs one cap_cmim unit, Ci two of the same unit
+CONV_BG_K = 4              # rtl/trim_sar.sv BG_K: consecutive votes of one edge that move the code
+CONV_LSB_NOM = 0.46e-3     # the trim's LSB (V), used only when the code did not move after the step
+CONV_DECISION_ERR = 0.05e-3  # V: a background decision's error, 45 uV at 3 sigma (ss_hot, the
+                           # latch's offset over the integration gain, rtl/trim_sar.sv), rounded up
+CONV_CODE_DIR = 1          # a code one higher moves the pins' offset V(inp)-V(inn) up one LSB
+CONV_READ_AFTER = 215e-9   # the integrator read this long after each phase 2 opens (the gate
+                           # line's mid fall): in the next phase 1, its opening charge included
+CONV_BIT_BEFORE = 2e-9     # the bit and vref read this long before phase 2 opens
+CONV_CODE_AFTER = 100e-9   # the trim pins read this long after bgbusy falls
+
+
+def conv_code(tab, t, tx, half, path):
+    """The signed trim code on the pins at tx: trim5 the sign (1: positive), t4..t0 magnitude."""
+    bits = [1 if value_at(t, column(tab, f"t{k}", path), tx) > half else 0 for k in range(6)]
+    mag = sum(bits[k] << k for k in range(5))
+    return mag if bits[5] else -mag
+
+
+def conv_residue(vod, vid, u, vref, r=CONV_CS_OVER_CI):
+    """One conversion's readings after each of its integrating phases (1..N in time order):
+    V(outp)-V(outn) vod and the pins' V(inp)-V(inn) vid, read once the phase has opened; the bit
+    u the phase used (+1: it took -vref at the input, -1: +vref) and vref.
+
+    Each phase k moves vod by r (-u_k vref_k - vin - vid_k - e_k), with the input vin = 0 and
+    e_k the charge the summing nodes gain apart from Cs (leakage, switch charge), over Cs: so
+    over phases a+1..b the loop balanced, per period,
+        bal = -(sum u_k vref_k + (vod_b - vod_a) / r) / (b - a) = mean(vid_k + e_k).
+    a is the reading after the first or second phase (the reset's release and the first period
+    left out), b the last or the one before it; of these, the pair whose bits between sum to zero
+    (the references cancel, so Cs/Ci's mismatch multiplies only the small residue), then the
+    longest, then the earliest. The IP's finite gain makes vid follow vod (vid = zero + vod/A,
+    fitted over the readings a..b, where the idle pattern puts vod at two levels Cs/Ci Vref
+    apart): bal less that part, mean(vod)/A, is the input error at zero output (offset0).
+    Returns bal, offset0, sum (mean vid), zero (the pins' offset at zero output), gain (A), a, b."""
+    n = len(vod)
+    if n < 4 or not len(vid) == len(u) == len(vref) == n:
+        raise MeasureError(f"converter: a conversion has {n} integrating phases, 4 or more needed")
+    pairs = [(a, b) for a in (0, 1) for b in (n - 2, n - 1) if b - a >= 2]
+    a, b = min(pairs, key=lambda p: (abs(sum(u[p[0] + 1:p[1] + 1])), -(p[1] - p[0]), p[0]))
+    k = range(a + 1, b + 1)
+    bal = -(sum(u[i] * vref[i] for i in k) + (vod[b] - vod[a]) / r) / (b - a)
+    xs, ys = vod[a:b + 1], vid[a:b + 1]
+    if max(xs) - min(xs) < 0.25 * r * min(vref):
+        raise MeasureError("converter: the integrator's output did not move: no modulator pattern")
+    mx, my = sum(xs) / len(xs), sum(ys) / len(ys)
+    slope = (sum((x - mx) * (y - my) for x, y in zip(xs, ys))
+             / sum((x - mx) ** 2 for x in xs))
+    if slope <= 0:
+        raise MeasureError("converter: the pins' voltage moves against the output (no gain)")
+    zero = my - slope * mx
+    mean_vod = sum(vod[i] for i in k) / len(k)
+    return {"bal": bal, "offset0": bal - slope * mean_vod, "sum": sum(vid[i] for i in k) / len(k),
+            "zero": zero, "gain": 1.0 / slope, "a": a, "b": b}
+
+
+def converter(d):
+    """The converter bench's figures, from converter.dat (benches/converter.sp says how it runs).
+
+    Conversions: the integrating phases between two reset intervals (rst high); each phase's
+    integrator read CONV_READ_AFTER after its gate line falls (still before the reset closes),
+    its bit and vref CONV_BIT_BEFORE before. Windows: bgbusy's pulses after done; the code
+    read CONV_CODE_AFTER after each falls, and before the first. The step: the column vstep
+    (the source's own voltage, in series with the core's gp, so the pins' offset moves by
+    -vstep); conversions wholly before it are 'pre', wholly after it 'post'.
+
+    offset_mv: the input the last conversion balanced per period (bal, conv_residue), the
+    converter-seen offset, magnitude, sign apart; offset_zero_mv: the same less the IP's finite
+    gain's share (its input error at zero output); offset_sum_mv: its mean V(inp)-V(inn);
+    offset_ip_mv: the pins' offset at zero output (the IP's own: no charge of the summing nodes,
+    no finite gain); offset_pre_mv, offset_ip_pre_mv: the same of the last conversion before the
+    step, printed only when the record has one (benches/converter.sp applies the step right after
+    done: its only conversion follows the tracking); gain_db: the IP's gain in use, read in the
+    last conversion.
+    lsb_mv: (zero_post - zero_pre + vstep) / (code_post - code_pre), the run's own LSB, or
+    CONV_LSB_NOM when the code did not move or no conversion precedes the step.
+    wrong_steps: before the step, every LSB the code moved, unless a one-LSB move that lowers the
+    magnitude of the last reading before it (offset_ip at the code it left), which lay within
+    CONV_DECISION_ERR of the band's edge (lsb/2); after the step, every LSB that a window moved
+    the code away from its final value; and, when the last reading's offset_ip is beyond
+    lsb/2 + CONV_DECISION_ERR, the LSBs between the final code and the nearest.
+    track_windows: windows after the step until the code took its final value (0: no move);
+    track_ok: 1 when the final code is the nearest, no step went away from it, and track_windows
+    is within (2K - 1) n for n LSB moved (K = CONV_BG_K; rtl/trim_sar.sv: a walk of n LSB takes
+    K n windows, one more when the first window tests the other edge)."""
+    p = os.path.join(d, "converter.dat")
+    tab = read_table(p)
+    g = lambda n: column(tab, n, p)
+    t = g("time")
+    half = max(g("vdd")) / 2
+    vod, vid, vsc, vcm = g("vod"), g("vid"), g("vsc"), g("vcm")
+    done_r = crossings(t, g("done"), half, +1)
+    if not done_r:
+        raise MeasureError("converter: done never rises")
+    tdone = done_r[0]
+
+    # the step
+    vstep = g("vstep")
+    vs = vstep[-1]
+    if abs(vs) < 1e-6:
+        raise MeasureError("converter: no offset step in vstep")
+    ts = crossings(t, vstep, vs / 2, +1 if vs > 0 else -1)
+    if len(ts) != 1:
+        raise MeasureError(f"converter: the step crosses its half {len(ts)} times, once expected")
+    tstep = ts[0]
+
+    # conversions: the phase-2 ends inside each interval where rst is low
+    rst = g("rst")
+    r_dn, r_up = crossings(t, rst, half, -1), crossings(t, rst, half, +1)
+    ends = crossings(t, g("ph2"), half, -1)
+    convs = []
+    for x in r_dn:
+        stop = min([y for y in r_up if y > x], default=t[-1])
+        e = [y for y in ends if x < y < stop]
+        if not e:
+            raise MeasureError(f"converter: no integrating phase after the release at {x:g}")
+        ph = [y + CONV_READ_AFTER for y in e]
+        if ph[-1] >= stop:
+            raise MeasureError(f"converter: the reset closes before the reading at {ph[-1]:g}")
+        bt = [y - CONV_BIT_BEFORE for y in e]
+        res = conv_residue([value_at(t, vod, y) for y in ph], [value_at(t, vid, y) for y in ph],
+                           [1 if value_at(t, g("bit"), y) > half else -1 for y in bt],
+                           [value_at(t, g("vref"), y) for y in bt])
+        res.update(t0=e[0], t1=ph[-1], code=conv_code(tab, t, e[0], half, p),
+                   cm=max(abs(value_at(t, vsc, y) - value_at(t, vcm, y)) for y in ph))
+        convs.append(res)
+    if len(ends) != sum(1 for x in ends if any(c["t0"] <= x < c["t1"] for c in convs)):
+        raise MeasureError("converter: an integrating phase outside the conversions")
+    pre = [c for c in convs if c["t1"] < tstep]
+    post = [c for c in convs if c["t0"] > tstep]
+    if not post or convs[-1] is not post[-1]:
+        raise MeasureError("converter: a conversion after the step, the record's last, is needed")
+
+    # windows and the code after each
+    bb = g("bgbusy")
+    w_up = [x for x in crossings(t, bb, half, +1) if x > tdone]
+    w_dn = crossings(t, bb, half, -1)
+    if not w_up:
+        raise MeasureError("converter: no background window after done")
+    falls = []
+    for x in w_up:
+        f = [y for y in w_dn if y > x]
+        if not f or f[0] + CONV_CODE_AFTER > t[-1]:
+            raise MeasureError(f"converter: the window at {x:g} has no end in the record")
+        falls.append(f[0])
+    codes = [conv_code(tab, t, w_up[0] - 20e-9, half, p)]
+    codes += [conv_code(tab, t, y + CONV_CODE_AFTER, half, p) for y in falls]
+    if post[-1]["t0"] < falls[-1]:
+        raise MeasureError("converter: the last conversion does not follow the last window")
+    n_pre = sum(1 for x in w_up if x < tstep)
+    if n_pre == len(w_up):
+        raise MeasureError("converter: no background window after the step")
+
+    last = post[-1]
+    before = pre[-1] if pre else None
+    c_pre, c_post = (before["code"] if before else codes[n_pre]), last["code"]
+    if before is not None and c_post != c_pre:
+        lsb = (last["zero"] - before["zero"] + vs) / (CONV_CODE_DIR * (c_post - c_pre))
+        if lsb <= 0:
+            raise MeasureError("converter: the code and the pins' offset moved inconsistently")
+    else:
+        lsb = CONV_LSB_NOM
+    err = CONV_DECISION_ERR
+
+    wrong = 0
+    for i in range(1, n_pre + 1):                    # windows before the step
+        dc = codes[i] - codes[i - 1]
+        if dc == 0:
+            continue
+        seen = [c for c in convs if c["t1"] < w_up[i - 1] and c["code"] == codes[i - 1]]
+        z = seen[-1]["zero"] if seen else 0.0
+        excused = (abs(dc) == 1 and seen and abs(z) >= lsb / 2 - err
+                   and CONV_CODE_DIR * dc * z < 0)
+        if not excused:
+            wrong += abs(dc)
+    cf = codes[-1]
+    wrong_post = sum(max(0, abs(codes[i] - cf) - abs(codes[i - 1] - cf))
+                     for i in range(n_pre + 1, len(codes)))
+    miss = 0
+    if abs(last["zero"]) > lsb / 2 + err:
+        miss = max(1, round(abs(last["zero"]) / lsb))
+    wrong += wrong_post + miss
+    changes = [i - n_pre for i in range(n_pre + 1, len(codes)) if codes[i] != codes[i - 1]]
+    track = changes[-1] if changes else 0
+    moved = abs(cf - codes[n_pre])
+    track_ok = int(miss == 0 and wrong_post == 0 and moved >= 1
+                   and track <= (2 * CONV_BG_K - 1) * moved)
+
+    sg = lambda x: 1 if x >= 0 else -1
+    return {"offset_mv": abs(last["bal"]) * 1e3, "offset_sign": sg(last["bal"]),
+            "offset_zero_mv": abs(last["offset0"]) * 1e3, "offset_zero_sign": sg(last["offset0"]),
+            "offset_sum_mv": abs(last["sum"]) * 1e3, "offset_sum_sign": sg(last["sum"]),
+            "offset_ip_mv": abs(last["zero"]) * 1e3, "offset_ip_sign": sg(last["zero"]),
+            **({"offset_pre_mv": abs(before["bal"]) * 1e3, "offset_pre_sign": sg(before["bal"]),
+                "offset_ip_pre_mv": abs(before["zero"]) * 1e3,
+                "offset_ip_pre_sign": sg(before["zero"])} if before else {}),
+            "gain_db": 20 * math.log10(last["gain"]), "lsb_mv": lsb * 1e3,
+            "step_mv": abs(vs) * 1e3,
+            "wrong_steps": wrong, "track_windows": track, "track_ok": track_ok,
+            "windows_after_step": len(w_up) - n_pre,
+            "code_pre_mag": abs(c_pre), "code_pre_sign": sg(c_pre),
+            "code_post_mag": abs(c_post), "code_post_sign": sg(c_post),
+            "sum_cm_mv": max(c["cm"] for c in convs) * 1e3}
+
+
 # ---------------------------------------------------------------- the datasheet's views
 # Reported figures (no limit): noise (benches/noise.sp), rejection (benches/rejection.sp),
 # swing (benches/swing.sp); tested in tests/test_views.py.
@@ -673,11 +882,34 @@ def swing(d):
             "clip_hi_v": s["vod_max"], "clip_lo_v": s["vod_min"]}
 
 
+# the converter bench's clock period and sampling capacitor, for pinbias's offset figure
+PIN_T = 500e-9
+PIN_CS = 0.5e-12
+
+
+def pinbias(d, window=0.4e-6):
+    """Input current of each pin (benches/pinbias.sp), mean over the record's last `window`:
+    positive out of the pin. ib_diff_na = |I(inp) - I(inn)|; conv_offset_uv = that difference
+    integrated over one 2 MHz period on 0.5 pF, the offset it makes on a converter's floating
+    summing nodes."""
+    p = os.path.join(d, "pinbias.dat")
+    tab = read_table(p)
+    t = column(tab, "time", p)
+    if t[-1] - t[0] <= window:
+        raise MeasureError(f"pinbias: record {t[-1] - t[0]:g} s, not longer than {window:g} s")
+    ip = mean_over(t, column(tab, "iinp", p), t[-1] - window, t[-1])
+    iN = mean_over(t, column(tab, "iinn", p), t[-1] - window, t[-1])
+    return {"ib_p_na": ip * 1e9, "ib_n_na": iN * 1e9, "ib_mean_na": 0.5 * (ip + iN) * 1e9,
+            "ib_diff_na": abs(ip - iN) * 1e9,
+            "conv_offset_uv": abs(ip - iN) * PIN_T / PIN_CS * 1e6}
+
+
 BENCHES = {"ac": ac, "core_ac": core_ac, "loop": loop, "step": step, "cmstep": cmstep,
            "headroom": headroom, "startup": startup,
-           "power": power, "trim": trim, "cal": cal, "slew": slew,
+           "power": power, "trim": trim, "cal": cal, "converter": converter, "slew": slew,
            "model_ac": model_ac,
-           "noise": noise, "rejection": rejection, "swing": swing}
+           "noise": noise, "rejection": rejection, "swing": swing,
+           "pinbias": pinbias}
 
 
 def print_figures(figs):

@@ -15,11 +15,16 @@ Writes, each between its markers '<!-- generated: NAME -->' and '<!-- end: NAME 
                                         the LSB at -40, 27 and 125 C (CI's `drift` runs)
                        views            noise, PSRR, CMRR, slew rate and output swing per corner
                        drawn            each drawn block's area, wiring capacitance and checks
+                       pinbias          each pin's input current per corner (CI's `pinbias`)
+                       converter        the IP as a converter's integrator (CI's `converter`)
+                       bgtrack          the background trim over a temperature ramp (CI's
+                                        `bgtrack`: the model, offsets and LSBs on transistors)
 and the plots
     doc/ac_tt.png          open-loop Bode plot of the extracted core at tt (CI's `ac` run)
     doc/step_tt.png        the 0.4 V step at tt: extracted core (CI's `step`) and model (`model`)
     doc/cal_tt.png         the whole circuit calibrating at tt, seed 1 (CI's `cal`)
     doc/yield_hist.png     offset after calibration over 500 model draws a corner (make yield)
+    doc/bgtrack.png        the offset over the bgtrack ramp, bg on and off (doc/bgtrack_plot.py)
     doc/layout_CELL.png    each drawn block: ota_core, trim_dac, trim_ref, sa_latch
                            (layout/plot_layout.py on build/layout/CELL.gds)
 A run folder or figure that is missing stops it (run `make test` and `make yield` first).
@@ -58,6 +63,9 @@ CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 EXT = "extracted core, DAC, reference and latch; bias and switch schematic"
 NOISE = EXT + "; estimate from .noise"
 COSIM = EXT + "; trim_sar RTL co-simulated"
+CONV = COSIM + "; in a switched-capacitor modulator (kit switches, cap_cmim)"
+BGT = ("model with trim_sar RTL in bg mode; its offsets and LSBs from extracted core, DAC and "
+       "reference at -40, 27, 125 C")
 # row -> (source, bench that printed it), in the specification's order, then the project's own
 ROWS = [
     ("dc_gain", EXT, "ac"), ("ugbw", EXT, "ac"), ("pm_diff", EXT, "loop"), ("pm_cm", EXT, "loop"),
@@ -78,12 +86,20 @@ ROWS = [
     ("noise_integrated", NOISE, "noise"), ("psrr_dc", EXT, "rejection"),
     ("psrr_1mhz", EXT, "rejection"), ("cmrr_dc", EXT, "rejection"), ("cmrr_1mhz", EXT, "rejection"),
     ("slew_rate", EXT, "swing"), ("output_swing", EXT, "swing"),
+    ("input_bias", EXT, "pinbias"), ("input_bias_diff", EXT, "pinbias"),
+    ("input_bias_offset", EXT, "pinbias"),
+    ("converter_offset", CONV, "converter"), ("converter_wrong_steps", CONV, "converter"),
+    ("converter_track", CONV, "converter"), ("converter_track_windows", CONV, "converter"),
+    ("bgtrack_offset", BGT, "bgtrack"), ("bgtrack_hold", BGT, "bgtrack"),
+    ("bgtrack_lag", BGT, "bgtrack"), ("bgtrack_offset_off", BGT, "bgtrack"),
 ]
 # rows with no limit (reported): which end is the worst (signoff's own table shows the first
 # run's value for them)
 REPORTED_WORST = {"offset_before": max, "offset_drift_10mv": max, "noise_1khz": max,
                   "noise_1mhz": max, "noise_integrated": max, "psrr_dc": min, "psrr_1mhz": min,
-                  "cmrr_dc": min, "cmrr_1mhz": min, "slew_rate": min, "output_swing": min}
+                  "cmrr_dc": min, "cmrr_1mhz": min, "slew_rate": min, "output_swing": min,
+                  "input_bias": max, "input_bias_diff": max, "input_bias_offset": max,
+                  "bgtrack_lag": max, "bgtrack_offset_off": max, "converter_track_windows": max}
 
 
 class DataError(Exception):
@@ -460,6 +476,95 @@ def views_table():
     return "\n".join(out)
 
 
+def pinbias_table():
+    out = ["| corner | runs | current per pin, nA (out of the pin; both pins, all seeds) | "
+           "difference between the pins, worst nA | as a converter offset, worst uV |",
+           "|---|---|---|---|---|"]
+    for c in CORNERS:
+        figs = [post_figures(os.path.join(d, "post.log")) for d in runs_of("pinbias", c)]
+        pins = [f[k] for f in figs for k in ("ib_p_na", "ib_n_na")]
+        out.append(f"| {c} | {len(figs)} | {min(pins):+.3f} to {max(pins):+.3f} | "
+                   f"{max(f['ib_diff_na'] for f in figs):.4f} | "
+                   f"{max(f['conv_offset_uv'] for f in figs):.1f} |")
+    out.append("")
+    out.append("CI's `pinbias` runs (benches/pinbias.sp; build/signoff/pegged_ota/spec/pinbias/"
+               "CORNER*/post.log): the whole circuit with cal low (pg held low), both pins held at "
+               "0.6 V, the mean current over the last 0.4 us of a 1 us transient; six fixed-seed "
+               "mismatch samples a corner. Positive: the pin sources current. The converter "
+               "offset is the difference times 500 ns over 0.5 pF (2 MHz, the converter bench's "
+               "sampling capacitor): a converter integrates it on its floating summing nodes, and "
+               "no calibration sees it (the pins are open while cal is high). The common part "
+               "moves the summing nodes' common mode by at most I x T / Cs.")
+    return "\n".join(out)
+
+
+def converter_table():
+    out = ["| corner | runs | offset after tracking, worst mV (residue) | the same less the "
+           "finite gain's share, mV | the IP's own at zero output, mV | summing nodes' mean, mV | "
+           "gain in use, least dB | windows to the new code, most | wrong steps | summing nodes' "
+           "common-mode drift, most mV |", "|---|---|---|---|---|---|---|---|---|---|"]
+    for c in CORNERS:
+        figs = [post_figures(os.path.join(d, "post.log")) for d in runs_of("converter", c)]
+        out.append(f"| {c} | {len(figs)} | {max(f['offset_mv'] for f in figs):.3f} | "
+                   f"{max(f['offset_zero_mv'] for f in figs):.3f} | "
+                   f"{max(f['offset_ip_mv'] for f in figs):.3f} | "
+                   f"{max(f['offset_sum_mv'] for f in figs):.3f} | "
+                   f"{min(f['gain_db'] for f in figs):.1f} | "
+                   f"{max(f['track_windows'] for f in figs):.0f} | "
+                   f"{max(f['wrong_steps'] for f in figs):.0f} | "
+                   f"{max(f['sum_cm_mv'] for f in figs):.1f} |")
+    out.append("")
+    out.append("CI's `converter` runs (benches/converter.sp; build/signoff/pegged_ota/spec/converter/"
+               "CORNER*/post.log), four fixed-seed mismatch samples a corner (seeds 1-4): the "
+               "whole IP (extracted core, DAC, reference and latch; bias and switch schematic; "
+               "trim_sar co-simulated) as the integrator of a first-order fully differential "
+               "switched-capacitor modulator on the same 2 MHz clk: floating summing nodes at the "
+               "pins, Ci 1 pF, Cs 0.5 pF (cap_cmim), bottom-plate sampling through kit switches, "
+               "Vref 0.3 V differential, a second sa_latch as the comparator. Right after the "
+               "calibration a temperature-flat +0.69 mV step (1.5 LSB) in series with the core's "
+               "gate, then 9 background windows back to back (the converter in reset) and a "
+               "4-period conversion. The offset is the input the modulator balanced per period, "
+               "from the residue (the integrator's readings and the bits between): it carries the "
+               "pins' current and the IP's finite gain at the modulator's swing (shown apart), not "
+               "only the trim's residual, which the 1.5 LSB step leaves near half an LSB on a die "
+               "calibrated near zero.")
+    return "\n".join(out)
+
+
+def bgtrack_table():
+    out = ["| process, supply | runs | worst offset between windows, bg on, mV | bg off, mV | "
+           "code's longest lag behind the nearest code, windows | steps away from it | "
+           "moves of a held code in 10^4 windows, edge 0.2 LSB / 0.1 LSB away |",
+           "|---|---|---|---|---|---|---|"]
+    for c in DRIFT_CORNERS:
+        figs = [post_figures(os.path.join(d, "command.log")) for d in runs_of("bgtrack", c)]
+        out.append(f"| {c} | {len(figs)} | {max(f['offset_mv'] for f in figs):.3f} | "
+                   f"{max(f['offset_off_mv'] for f in figs):.3f} | "
+                   f"{max(f['lag_windows'] for f in figs):.0f} | "
+                   f"{max(f['steps_wrong'] for f in figs):.0f} | "
+                   f"{max(f['hold_moves'] for f in figs):.0f} / "
+                   f"{max(f['hold_moves_01'] for f in figs):.0f} |")
+    f0 = post_figures(os.path.join(runs_of("bgtrack", "tt")[0], "command.log"))
+    out.append("")
+    out.append(f"CI's `bgtrack` runs (benches/bgtrack.py; build/signoff/pegged_ota/spec/bgtrack/"
+               f"CORNER*/command.log), six fixed-seed mismatch samples at each process and supply. "
+               f"Each run reads its die's offset and LSBs at codes 0 and ±31 at −40, 27 and 125 C "
+               f"on transistors (extracted core, DAC and reference; bias and switch schematic), "
+               f"then runs the model with trim_sar in bg mode (model/bgtrack_tb.sv): a calibration "
+               f"at −40 C, then a −40 → 125 → −40 C ramp at {f0['ramp_rate_k_s']:.0f} K/s with one "
+               f"window per conversion at {f0['conv_rate_hz']:.0f} conversions/s "
+               f"({f0['ramp_windows']:.0f} windows), the offset read after every window and just "
+               f"before the next; the same ramp with bgen low (the code of the −40 C calibration "
+               f"held). The decision's error is the latch's offset at 3 sigma and its noise, "
+               f"referred to the input with the `make yield` figures (doc/yield.md). The hold "
+               f"test: {f0['hold_windows']:.0f} windows at 27 C with the code's nearer edge 0.2 "
+               f"LSB away (0.1 LSB, reported) and the latch's offset pushing toward it. A lag or "
+               f"step away counts windows where rounding at the present temperature names another "
+               f"code: near a rounding edge both codes lie within half an LSB and the decision's "
+               f"error.")
+    return "\n".join(out)
+
+
 def yield_table():
     with open(need(YIELD)) as f:
         y = json.load(f)
@@ -621,6 +726,18 @@ def yield_plot():
     plt.close(fig)
 
 
+def bgtrack_plot():
+    sys.path.insert(0, os.path.join(ROOT, "doc"))
+    import bgtrack_plot
+    # the run whose bg-on offset is worst at tt and at ff_cold: where the loop moved the code
+    picks = []
+    for c in ("tt", "ff_cold"):
+        dirs = runs_of("bgtrack", c)
+        figs = [post_figures(os.path.join(d, "command.log")) for d in dirs]
+        picks.append(dirs[max(range(len(dirs)), key=lambda i: figs[i]["offset_mv"])])
+    bgtrack_plot.plot(picks, os.path.join(ROOT, "doc", "bgtrack.png"))
+
+
 def layout_plot():
     py = os.environ.get("PYTHON_EXE", "python3")
     for cell in DRAWN:
@@ -655,11 +772,15 @@ def main():
     splice("doc/datasheet.md", "drift", drift_table())
     splice("doc/datasheet.md", "views", views_table())
     splice("doc/datasheet.md", "drawn", drawn_table())
+    splice("doc/datasheet.md", "pinbias", pinbias_table())
+    splice("doc/datasheet.md", "bgtrack", bgtrack_table())
+    splice("doc/datasheet.md", "converter", converter_table())
     ac_plot()
     step_plot()
     cal_plot()
     yield_plot()
     layout_plot()
+    bgtrack_plot()
     return 0
 
 

@@ -27,12 +27,13 @@ export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 # cannot take the fast corner's hold slack below zero after the last repair.
 export HOLD_SLACK_MARGIN = 0.1
 
-# Floorplan: 19 flops and 61 gates, 1,560 um^2 of cells after synthesis (about 1,750 with the
-# flow's port and tree buffers). A 60 um x 60.5 um core (3,630 um^2, about half full: room for
-# hold buffers and easy routing) inside the platform's 17.5 um margin, which the
-# TopMetal1/TopMetal2 power ring needs; corners on the site grid (0.48 um x 3.78 um rows, 16 rows).
-export DIE_AREA  = 0 0 95.52 98.28
-export CORE_AREA = 17.76 18.90 77.76 79.38
+# Floorplan: 39 flops and 251 other cells, 4,369 um^2 after synthesis (with the background
+# windows' logic; 331 cells and 4,683 um^2 with the flow's port, tree and repair buffers, 54% of
+# the core, in `sh flow/run.sh` on this tree). A 96 um x 90.72 um core (8,709 um^2, about half
+# full: room for hold buffers and easy routing) inside the platform's 17.5 um margin, which the
+# TopMetal1/TopMetal2 power ring needs; corners on the site grid (0.48 um x 3.78 um rows, 24 rows).
+export DIE_AREA  = 0 0 131.52 128.52
+export CORE_AREA = 17.76 18.90 113.76 109.62
 # A moderate target density for global placement (the platform's 0.65 for a sparse core).
 export PLACE_DENSITY = 0.60
 

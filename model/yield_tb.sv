@@ -88,8 +88,9 @@ module yield_tb;
     sa_latch_model #(.VN_RMS(VN_RMS), .SEED(SEED)) lat (
         .vod(vod), .voff(voff), .lclk(lclk), .q(q));
 
-    trim_sar sar (.clk(clk), .pg(pg), .cmp(q), .trim(trim), .done(done), .cal(cal), .eq(eq),
-                  .lclk(lclk));
+    // the background trim off (bgen, bgwin low): the foreground calibration alone
+    trim_sar sar (.clk(clk), .pg(pg), .cmp(q), .bgen(1'b0), .bgwin(1'b0), .trim(trim), .done(done),
+                  .cal(cal), .eq(eq), .lclk(lclk), .bgbusy());
 
     always #(TCLK_NS / 2.0) clk = ~clk;
 

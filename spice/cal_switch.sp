@@ -3,7 +3,7 @@
 * Ports: vdd vss inp inn d1p d1n outp outn cal eq gp gn vcm
 *   inp/inn: the IP's input pins (the source stays live during calibration);
 *   gp/gn:   the core's gate nodes.
-*   cal low:  series gates inp-gp and inn-gn on (R_on <= 300 Ohm, 0.4-0.8 V, every corner).
+*   cal low:  series gates inp-gp and inn-gn on (R_on <= 490 Ohm, 0.4-0.8 V, every corner).
 *   cal high: series gates off; gp and gn each tied to vcm (so the gates are shorted together
 *             through vcm while the source keeps driving the open pins).
 *   eq high:  d1p-d1n and outp-outn shorted (R_on(outp-outn) <= 0.6 kOhm at 0.45-0.6 V, every corner).
@@ -16,15 +16,20 @@
 * area. With both gates overdriven by only ~0.1 V, the NMOS (gate at 1.08 V, Vs <= 0.6 V) is
 * worth as much as the PMOS there: at 30 um in all, equal widths read 1405 Ohm worst over
 * 0.4-0.8 V at ss_cold (L = 0.25 um); weighting to the PMOS only lost (L = 0.3 um: p = 2n, 3n,
-* 4n read 1.4x, 2.1x, 3.2x the equal-width figure), so the series and shunt gates are balanced.
+* 4n read 1.4x, 2.1x, 3.2x the equal-width figure), so the shunt gates are balanced; the series
+* gates are weighted to the PMOS since the pins' leakage was found (review Y1, below), at a cost in
+* R_on, not for R_on.
 * The equalisers see one node level each (d1 at vdd - Vsg6, the outputs at vcm) and are weighted
 * to the device that conducts there at ss_cold (below).
 * Measured (1 uA through each gate; worst over the range; ss_cold / tt / ff_hot):
-*   series 0.4-0.8 V: 288 / 100 / 44 Ohm; outp-outn 0.45-0.6 V: 584 / 127 / 81 Ohm;
+*   series 0.4-0.8 V: 490 / 137 / 91 Ohm (NMOS 19u, PMOS 76u; 288 / 100 / 44 with 76u + 76u);
+*   outp-outn 0.45-0.6 V: 584 / 127 / 81 Ohm;
 *   d1p-d1n at the d1 level of each corner (0.525 / 0.71 / 0.93 V): 0.57k / 0.55k / 0.59k Ohm
 *   (worst over 0.45-0.8 V: 4.2k Ohm at ss_cold, 0.65 V); shunt to vcm: 3.9k / 0.63k / 0.39k Ohm.
-* Cost: the series gates put 0.41-0.54 pF (both sides of the switch together) on each input;
-* the open equaliser 43 fF on each output, and 14 fF on each of d1p/d1n (d1 switch, eq low).
+* Cost: the series gates put 0.41-0.54 pF (both sides of the switch together) on each input
+* with 76u + 76u; with the NMOS at 19u the `ac` bench's input pole (1 kOhm source, R_on, the
+* switch and the gates) rose from 155-175 MHz to 191-215 MHz over the five corners. The open
+* equaliser 43 fF on each output, and 14 fF on each of d1p/d1n (d1 switch, eq low).
 * Multi-finger devices: junction areas as W x 0.2 um (shared strips), perimeters W/2 + 2 um.
 
 .subckt cal_switch vdd vss inp inn d1p d1n outp outn cal eq gp gn vcm
@@ -35,11 +40,18 @@ XMic_n calb cal vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68
 XMie_p eqb eq vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMie_n eqb eq vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
-* ---- series gates, on while cal low: 76 um for each device reads <= 300 Ohm at
-* ss_cold, 0.4-0.8 V (worst at 0.65 V, where the NMOS is nearly off)
-XMsp_n gp calb inp vss sg13_lv_nmos w=76u l=0.25u ng=8 as=15.2p ad=15.2p ps=40u pd=40u
+* ---- series gates, on while cal low. The pins' input current (review Y1) is theirs: at ff_hot
+* each pin sourced 15.7 nA with 76u + 76u, 12.5 nA of it the PMOS's drain/source junctions to
+* its n-well at vdd (no mismatch: common to both pins) and 3.6 nA the NMOS's gate current (gate
+* at vdd, channel at 0.6 V; it follows the mismatch draw: the two pins differed by up to 0.13
+* nA over six seeds, which a converter's floating summing nodes integrate as I T / Cs). So the
+* NMOS is 19u (a quarter of the gate current and of its spread: <= 0.04 nA between the pins at
+* ff_hot) and the PMOS stays 76u, which carries the worst point (0.65 V at ss_cold, where the
+* NMOS is nearly off): 490 Ohm there (288 with 76u + 76u), the worst over 0.4-0.8 V and the five
+* corners; with the 1 kOhm source the smaller gate capacitance keeps the input pole (ac bench).
+XMsp_n gp calb inp vss sg13_lv_nmos w=19u l=0.25u ng=2 as=3.8p ad=3.8p ps=11.5u pd=11.5u
 XMsp_p gp cal inp vdd sg13_lv_pmos w=76u l=0.25u ng=8 as=15.2p ad=15.2p ps=40u pd=40u
-XMsn_n gn calb inn vss sg13_lv_nmos w=76u l=0.25u ng=8 as=15.2p ad=15.2p ps=40u pd=40u
+XMsn_n gn calb inn vss sg13_lv_nmos w=19u l=0.25u ng=2 as=3.8p ad=3.8p ps=11.5u pd=11.5u
 XMsn_p gn cal inn vdd sg13_lv_pmos w=76u l=0.25u ng=8 as=15.2p ad=15.2p ps=40u pd=40u
 
 * ---- shunt gates, on while cal high: gp and gn to vcm. Only leakage of the open series

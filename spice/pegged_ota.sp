@@ -4,15 +4,18 @@
 * by `make rtl`), because only the deck knows the project's path.
 *
 * Ports: vdd vss ibias vcm clk pg inp inn outp outn done trim5 trim4 trim3 trim2 trim1 trim0
+*        bgen bgwin bgbusy
 *   ibias: 10 uA pushed into the pin; vcm: 0.6 V reference; clk: 2 MHz; pg: power-good;
 *   inp/inn: the differential input (1 kOhm per side at the source); outp/outn: outputs;
-*   done, trim5..trim0: the calibration flag and the sign-magnitude code (trim5 = sign).
+*   done, trim5..trim0: the calibration flag and the sign-magnitude code (trim5 = sign);
+*   bgen, bgwin: background trim enable and the converter's reset window (tie both low for the
+*   foreground trim alone); bgbusy: a background decision runs (rtl/trim_sar.sv).
 *
 * The logic's inputs and outputs cross into it through XSPICE bridges at the controller's
 * own boundary; every logic output then reaches its analog gate through a kit standard cell
 * (transistor netlist from the kit), never through an ideal source.
 .subckt pegged_ota vdd vss ibias vcm clk pg inp inn outp outn done trim5 trim4 trim3 trim2
-+ trim1 trim0
++ trim1 trim0 bgen bgwin bgbusy
 
 * ---- analog blocks
 Xbias vdd vss ibias icore iref bias_mirror
@@ -34,8 +37,9 @@ Xw_gp gp vss cparasitic c=4f
 Xw_gn gn vss cparasitic c=4f
 Xw_q q vss cparasitic c=3f
 
-* ---- the controller, co-simulated: inputs {clk, pg, cmp}, outputs {trim[5:0], done, cal,
-* eq, lclk}; in a d_cosim instance the first node of a list is the vector's top bit.
+* ---- the controller, co-simulated: inputs {clk, pg, cmp, bgen, bgwin}, outputs {trim[5:0],
+* done, cal, eq, lclk, bgbusy}; in a d_cosim instance the first node of a list is the vector's
+* top bit.
 * The input bridges switch at mid-supply (one threshold, so no clock edge reads as unknown).
 * An unknown logic output (the trim code before the first power-good: the code has no reset,
 * it holds from done to the next pg rise) reaches the buffers as 0, so the circuit starts at
@@ -43,10 +47,11 @@ Xw_q q vss cparasitic c=3f
 * nothing reads it before done.
 .model pg_in adc_bridge in_low={vdd/2} in_high={vdd/2}
 .model pg_out dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=0.2n t_fall=0.2n
-Ain [clk pg q] [dclk dpg dq] pg_in
-Alogic [dclk dpg dq] [dt5 dt4 dt3 dt2 dt1 dt0 ddone dcal deq dlclk] trim_sar_logic
-Aout [dt5 dt4 dt3 dt2 dt1 dt0 ddone dcal deq dlclk]
-+ [lt5 lt4 lt3 lt2 lt1 lt0 ldone lcal leq llclk] pg_out
+Ain [clk pg q bgen bgwin] [dclk dpg dq dbgen dbgwin] pg_in
+Alogic [dclk dpg dq dbgen dbgwin] [dt5 dt4 dt3 dt2 dt1 dt0 ddone dcal deq dlclk dbgbusy]
++ trim_sar_logic
+Aout [dt5 dt4 dt3 dt2 dt1 dt0 ddone dcal deq dlclk dbgbusy]
++ [lt5 lt4 lt3 lt2 lt1 lt0 ldone lcal leq llclk lbgbusy] pg_out
 
 * ---- kit buffers between the logic and every analog gate it drives
 * buf_1 where the load is a few small gates (DAC routing, the latch's clock input);
@@ -62,6 +67,7 @@ Xb_eq eqb leq vdd vss sg13g2_buf_4
 Xb_lclk lclkb llclk vdd vss sg13g2_buf_2
 * output pins, on buffers of their own so that a pin's load never slows the analog gates
 Xo_done done ldone vdd vss sg13g2_buf_2
+Xo_bgbusy bgbusy lbgbusy vdd vss sg13g2_buf_2
 Xo_t5 trim5 lt5 vdd vss sg13g2_buf_2
 Xo_t4 trim4 lt4 vdd vss sg13g2_buf_2
 Xo_t3 trim3 lt3 vdd vss sg13g2_buf_2

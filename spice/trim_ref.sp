@@ -61,7 +61,8 @@ XRD18 r17 vss vss rhigh w=1u l=39u m=1 b=0
 * it with a plain 12.5u/1.5u device (40 uA), whose ratio to the diode moves +4.7% / -3.9% at
 * -40 / 125 C (a plain device at its own Vds against a composite). Here the same cells at the
 * same current per square, every W and L x4 for matching: 2 uA in a composite 6.4u/4u +
-* 12.8u/4u diode, a plain 12.23u/6u tail (4.8 uA at tt). A composite tail held its own current
+* 12.8u/4u diode, a plain 11.6u/6u tail (4.75 uA at tt: attempt 3, kept, of trim_ref in
+* doc/design-notes.md; the layout draws the same 11.6u/6u). A composite tail held its own current
 * flat and left the LSB -4%/+6% at -40/125 C; the same cells at x1 size (sigma(dVth) 3 mV, a
 * current error near 5% that scales with gm/ID over temperature) spread the LSB's temperature
 * change over the seeds by about +-1%.

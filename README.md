@@ -7,9 +7,14 @@ preamplifier, each of six successive-approximation decisions is an integrating c
 (equalise, release, let the Miller integrator ramp for 500 ns, read the sign with a StrongARM
 latch), and a six-bit sign-magnitude current DAC injects the trim into the first stage. The
 DAC's reference is a replica of the input pair driven by a fixed ratio of vcm, so the trim's
-LSB follows the pair's transconductance and a calibration holds as the die heats. It is
-the integrator amplifier of the switched-capacitor converter that reads thermal diodes and
-supply droop in an accelerator's power-management unit.
+LSB follows the pair's transconductance and a calibration holds as the die heats. With
+`bgen` high the trim also runs in the background: in each of the converter's reset windows
+(`bgwin`) it takes one more integrating decision on the edge of the code's band and moves the
+code by one LSB after four agreeing decisions, so the offset between windows stays within half
+an LSB and the decision's error as the die heats. It is the integrator amplifier of the
+switched-capacitor converter that reads thermal diodes and supply droop in an accelerator's
+power-management unit, and it is tested there: a bench runs the whole IP, logic co-simulated,
+as the integrator of a first-order switched-capacitor modulator with floating summing nodes.
 
 The whole circuit is on transistors, with the calibration logic co-simulated in Icarus
 through ngspice's d_cosim, calibrating at every corner. **Four blocks are drawn** in Magic from
@@ -26,7 +31,9 @@ blocks keep estimated loads (nothing draws the top yet). The amplifier has a **r
 trim input (`model/pegged_ota_model.sv`), whose parameters come from block runs at each corner
 and whose settling is held to the extracted core's; the calibration logic has a self-checking
 bench around the model, a reset test and a pass through the kit's **stock OpenROAD flow**. The
-datasheet is `doc/datasheet.md`. What is still open is listed in `signoff/pending`.
+datasheet is `doc/datasheet.md` (its section "Background trim" has the interface: pins, window
+timing, mode changes). What is still open is listed in `signoff/pending`: the chopper
+stabilisation (stage 6A) and the latch's input capacitance against the plan's 20 fF.
 
 ## Block diagram
 
@@ -45,8 +52,8 @@ datasheet is `doc/datasheet.md`. What is still open is listed in `signoff/pendin
                                     | rhigh/cmim CM sense -> cms; cmi -> CM amp    |           |
                                     +------------ cms and cmi joined outside -------+           |
  sa_latch (drawn; StrongARM + SR latch) <-- outp/outn ------------------------------------------+
-      `-- q --> trim_sar (SystemVerilog, co-simulated) <-- clk (2 MHz), pg
-                      `--> trim[5:0], done, cal, eq, lclk  (each through a kit buffer cell)
+      `-- q --> trim_sar (SystemVerilog, co-simulated) <-- clk (2 MHz), pg, bgen, bgwin
+                      `--> trim[5:0], done, cal, eq, lclk, bgbusy  (each through a kit buffer cell)
 ```
 
 Blocks, one file each: `spice/ota_core.sp`, `spice/bias_mirror.sp`, `spice/trim_ref.sp`, `spice/trim_dac.sp`,

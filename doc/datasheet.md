@@ -26,12 +26,15 @@ the tables.
 | vdd, vss | supply | 1.2 V (1.08–1.32 V) |
 | ibias | input | 10 uA pushed into the pin (from the bench's bias) |
 | vcm | input | 0.6 V common-mode reference; the input and output common mode |
-| clk | input | 2 MHz, 0/vdd, duty 40–60%; both edges used; needed only while calibrating |
+| clk | input | 2 MHz, 0/vdd, duty 40–60%; both edges used; needed while calibrating and, with bgen high, in the background windows |
 | pg | input | power-good, active high, 0/vdd; low resets the controller (the code is kept), the rise starts a calibration |
 | inp, inn | input | differential input through 1 kOhm per side, 0.6 V common mode; disconnected from the core's gates while calibrating |
 | outp, outn | output | differential output, 0.6 V common mode, 1 pF per side; differential swing: `output_swing` and the views table below |
 | done | output | high when the code is valid; low while pg is low and while calibrating |
-| trim5 … trim0 | output | the code, sign-magnitude: trim5 the sign (1: positive code, raises the offset by code × LSB), trim4..0 the magnitude |
+| trim5 … trim0 | output | the code, sign-magnitude: trim5 the sign (1: positive code, raises the offset by code × LSB), trim4..0 the magnitude; inside a background window the trial code |
+| bgen | input | background trim enable, 0/vdd; low (the default: tie it low) keeps the specification's behaviour, the code held from done to the next pg; change it only outside windows |
+| bgwin | input | the converter's reset window, 0/vdd, synchronous to clk: a rise while clk is low requests one background decision (below) |
+| bgbusy | output | high while a background decision runs (two clk cycles); the converter keeps its reset until 100 ns after it falls |
 
 The logic outputs leave through kit buffer cells (sg13g2_buf_2); every logic signal reaches its
 analog gate through a kit buffer.
@@ -58,6 +61,66 @@ Counted in rising clk edges after pg's rise (rtl/trim_sar.sv):
 - pg low at any time resets the sequencer and cal, eq, lclk and done at once, and keeps the
   code; the next pg rise clears it and calibrates again (review case S2). Before the first
   power-good the code is undefined (it has no reset).
+
+## Background trim (bgen, bgwin, bgbusy)
+
+Off by default. With bgen high, after done, the trim follows the offset as the die heats, one
+decision in each of the converter's reset windows (rtl/trim_sar.sv):
+- **Request.** bgwin is sampled at every clk fall; a window starts at the first clk rise (W0)
+  where bgwin is high and was low at the fall before, so bgwin must rise while clk is low. A
+  bgwin held high gives one window; the next needs a fall and a rise (a fall sampled at a clk
+  fall). bgwin high before done, or at done's rise, is ignored until it has fallen. Windows
+  can follow each other every three clk cycles.
+- **The window** (two clk cycles, W0 to W2): bgbusy and cal high (the pins open, the gates
+  tied to vcm, the DAC's half-unit cell on), the trial code on trim5..0, eq for clk's high time,
+  one clk period of integration, the latch fired at the clk fall after W1, q taken at W2; at W2
+  bgbusy and cal fall and trim returns to the held code, moved by one LSB or not. The decision
+  is a foreground decision: the converter's signal never reaches the gates.
+- **The converter** keeps its integrating capacitors shorted (or open) and does not read its
+  summing nodes from bgwin's rise until 100 ns after bgbusy falls, when the gates have
+  reconnected to the pins and the outputs have settled in its reset feedback. bgwin may fall
+  any time after bgbusy has fallen (before the clk fall that follows W2, for a window every
+  three cycles); falling earlier cuts the window short.
+- **The loop.** With the held code c, windows test in turn the up edge (effective code c + ½:
+  trial c + 1 for c ≥ 0, c for c < 0, the half cell taking ½ LSB toward zero) and the down edge
+  (c − ½), up first after each done; c moves by one LSB only after K = 4 consecutive tests of
+  one edge agree (at most 2K − 1 = 7 windows per LSB), saturating at ±31 (at ±31 the outward
+  test is replaced by the inward one). The code rests on the nearest code with a one-LSB dead
+  zone. K is set from the decision's noise and the latch's offset (rtl/trim_sar.sv, parameter
+  BG_K): a code whose nearer edge is 0.2 LSB away does not move in 10^4 windows (`bgtrack`).
+- **Mode changes.** pg low ends a window at once (the foreground reset; the code is kept until
+  the next pg rise clears it and calibrates); bgen or bgwin falling before bgbusy ends the
+  window at once with the held code restored on trim and nothing moved; bgen low holds the code
+  and clears the loop's counts.
+
+**In a converter.** The IP as the integrator of a first-order switched-capacitor modulator,
+on transistors with the logic co-simulated: the trim tracks a 1.5 LSB offset step in the
+converter's reset windows, and the offset the converter integrates after it:
+
+<!-- generated: converter -->
+<!-- end: converter -->
+
+**Over a temperature ramp** (the model):
+
+<!-- generated: bgtrack -->
+<!-- end: bgtrack -->
+
+The offset between windows over the ramp, bg on and off (CI's `bgtrack` runs; the model with
+each die's offsets and LSBs read on transistors):
+
+![background trim over a temperature ramp](bgtrack.png)
+
+## Input current of the pins
+
+In a switched-capacitor converter the pins are floating summing nodes, so their input current
+matters: the common part moves the summing nodes' common mode, the difference between the pins
+integrates as an offset of I × T / Cs that calibration cannot see (the pins are open while cal
+is high). The current is the input switch's (spice/cal_switch.sp): the series PMOS's junctions
+to its n-well (common to both pins) and the series NMOS's gate current (which follows the
+mismatch draw; review Y1 in doc/review.md).
+
+<!-- generated: pinbias -->
+<!-- end: pinbias -->
 
 ## Results
 
@@ -336,8 +399,9 @@ The trim DAC (layout/trim_dac.tcl), its reference (layout/trim_ref.tcl) and the 
 
 ## What is not covered
 
-What is still open stands in `signoff/pending`, which CI prints: the chopped background trim
-(a later stage) and the latch's input capacitance against the plan's 20 fF. The bias mirror
+What is still open stands in `signoff/pending`, which CI prints: the chopper stabilisation of
+the chopped background trim (stage 6A) and the latch's input capacitance against the plan's
+20 fF. The bias mirror
 and the input switch are not drawn, nor is the top (the wires between blocks carry estimated
 loads). Noise is an estimate from `.noise`; the calibration's decisions on transistors are
 noiseless (ngspice's devices are silent in transient).

@@ -1178,3 +1178,74 @@ one draw at ss_hot and one at ff_hot. The extracted latch's nominal offset is +0
 draw); over the gain of one integration (G_T 110-249) that is at most 15 uV at the amplifier's
 input. The model on the `cal` bench's 30 raw offsets gives the codes the whole circuit kept in
 30 of 30 (29 of 30 in stage 4).
+
+## Stage 6B: the pins' input current (review Y1)
+
+**Failure.** On a converter's floating summing nodes the IP's pins are not idle: in the landed
+stage-5 tree each pin sourced 15.7 nA at ff_hot (both pins at 0.6 V, cal low), and the two pins
+differed by up to 0.135 nA over the six seeds, which a converter integrates as an offset of
+I T / Cs: 135 uV at 2 MHz and 0.5 pF, out of reach of any calibration (the gates are disconnected
+from the pins while cal is high, and through the `cal` bench's 1 kOhm the same current is 0.1 uV).
+Figures: the new `pinbias` bench (benches/pinbias.sp, the whole circuit, pg low so cal is low,
+pins held at 0.6 V) run with `signoff sim signoff/pegged_ota.toml pinbias` at the five corners,
+six seeds, on a scratch copy of this tree with the stage-5 cal_switch.
+
+**Cause.** A scratch deck of cal_switch alone at ff_hot (seed 5, every terminal of the eight
+devices at the pins through its own 0 V source) split the 15.7 nA into: 12.5 nA from the series
+PMOS's n-well (at vdd) through its drain/source junctions, common to both pins and independent
+of the draw; 3.6 nA of gate current in the series NMOS (gate at vdd, channel at 0.6 V), less
+0.85 nA that leaves through the series PMOS's gate; 1.0 nA of the off shunt PMOS's junctions.
+The difference between the pins (0.073 nA at that seed) was the NMOS gate currents' (3.637
+against 3.565 nA): the only part that follows the mismatch draw. The core's gates draw 0.012 nA.
+
+**Fix.** The series NMOS from 76u to 19u (ng 2), the PMOS kept at 76u: the worst on-resistance
+is the PMOS's anyway (0.65 V at ss_cold, where the NMOS is nearly off): 490 Ohm there (288 with
+76u + 76u), 137 Ohm at tt, 91 Ohm at ff_hot (scratch sweep, 1 uA through the gate, 0.4-0.8 V).
+`pinbias` after the fix, five corners by six seeds: per pin 13.0 nA at ff_hot, 7.46 nA at
+ss_hot, 0.026 nA at ff_cold, -0.09 nA at tt (it sinks), -0.026 nA at ss_cold; the difference
+at most 0.046 nA (ff_hot; 0.135 before), 0.014 nA at ff_cold (0.043 before), as a converter's
+offset at most 46 uV (135 before). The PMOS's junction current is common to both pins: it moves
+a converter's summing nodes' common mode (by I T / Cs at most, 13 mV at ff_hot for 0.5 pF and
+2 MHz, since every phase 1 returns the sampling capacitors' top plates to vcm), not its offset.
+What it cost: nothing that a row sees in the scratch runs of `ac` (five corners: gain and p2
+unchanged, UGB 37.61 MHz at ss_hot against 37.44, the input pole 191-215 MHz against 155-175,
+since the smaller NMOS puts less capacitance on the pins), `loop` (ss_hot, ff_cold, tt: pm_diff
+89.6-90.8 deg) and `step` (ss_hot 84.7 ns against 89.5, ss_cold 54.2 ns). The CI run of this
+stage repeats every row.
+
+## Stage 6B: the background trim's logic
+
+`rtl/trim_sar.sv` gained the background mode (bgen, bgwin in; bgbusy out; off by default): one
+foreground-style integrating decision in each of the converter's reset windows, on a trial code
+half an LSB either side of the held code (the half-unit cell, on while cal, gives the half), the
+code moving one LSB after BG_K agreeing votes of one edge. Choices, each with its reason:
+
+- **K = 4**, from `make yield`'s decision error at ss_hot (noise 26.5 uV rms at the input, the
+  latch's offset over G_T 45 uV at 3 sigma): a code whose nearer edge is 0.2 LSB away sees a wrong
+  vote with p = 0.038, and 5000 tests of that edge in 10^4 windows a run of K wrong votes with a
+  chance near 5000 p^K: 1.0e-2 for 4, 0.37 for 3. On the model (`bgtrack`, CI): 0 moves in 10^4
+  windows at that margin at every process and seed; at 0.1 LSB (reported) up to 10 moves (the
+  far code is then 0.6 LSB off, within the 0.3 mV row).
+- **Which edge next: the one the last q pointed to.** The first version alternated strictly
+  (up, down, up, ...). Its logic bench (`sar_tb`, written from the protocol) found the tracking
+  slower than the plan's 2K - 1 windows per LSB: a window after a move tested the other edge, so
+  every LSB of a walk after the first took 2K = 8 windows, and a first move down after done 8
+  too (exact counts 8n - 1 up and 8n down for n LSB). Fix: the next window tests up after q = 1
+  and down after q = 0. On the nearest code every test says stay, so the edges still alternate
+  (both edges watched, the dead zone intact); a vote is followed by a test of its own edge, so K
+  votes take K windows: n LSB in 4n windows, 4n + 1 when the first window tests the other edge,
+  within 2K - 1 = 7 per LSB. The chance of a wrong move stays near p^K per start. `sar_tb`
+  checks the exact counts (4n up, 4n + 1 down after done).
+- **Window start on bgwin's rise, sampled at the clk fall**, so the window can start at the next
+  clk rise (W0) and windows can follow every three clk cycles; a bgwin already high at done, or
+  held high, gives at most one window. pg, bgen or bgwin low clears the window's flops at once
+  (an asynchronous clear from bg_ok = pg & bgen & bgwin), so trim shows the held code again
+  within a gate delay: the trial never stays on the DAC.
+- **The planted fault** `tests/faults/bg_edges_swapped.patch` (each window runs the other edge's
+  trial) makes a correct code step away and back every few windows; `sar_tb` counts 2534
+  failures on a copy (scratch run on this tree).
+
+The flow (`sh flow/run.sh` on this tree): 39 flops and 251 other cells (4,369 um^2 after
+synthesis), a 96 x 90.72 um core; setup slack 16.95 ns (bgwin's rise to the held code's flops,
+bgwin budgeted to arrive 20 ns before the clk rise), hold 0.100 ns (fast corner), no routing
+violation.
