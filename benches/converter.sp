@@ -270,6 +270,12 @@ Xbc cclk cckl vdd 0 sg13g2_buf_2
 Xcmp vdd 0 outp outn cclk q2 sa_latch
 Cq2 q2 0 5f
 
+* 1 TOhm from every node to ground (ngspice's rshunt): without it the operating point failed at
+* ff_cold on two of four seeds (gmin and source stepping and the transient op all failed, every
+* node NaN; clean-clone CI run of 6d24319); it draws 0.6 pA at 0.6 V, a fortieth of the least
+* pin current (`pinbias`: 0.026 nA at ss_cold) and nothing between the two pins
+.option rshunt=1e12
+
 .control
 set wr_singlescale
 set wr_vecnames

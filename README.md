@@ -143,6 +143,9 @@ A calibration at tt, seed 1 (CI's `cal` run):
 ![calibration at tt](doc/cal_tt.png)
 the 0.4 V step at tt, extracted core and model (CI's `step` and `model` runs):
 ![step at tt](doc/step_tt.png)
+the background trim over a −40 → 125 → −40 C ramp, bg on and off (CI's `bgtrack` runs: the
+model, each die's offsets and LSBs read on transistors at three temperatures):
+![background trim over a temperature ramp](doc/bgtrack.png)
 and the drawn blocks, the core, the DAC, its reference and the latch:
 ![layout of the OTA core](doc/layout_ota_core.png)
 ![layout of the trim DAC](doc/layout_trim_dac.png)

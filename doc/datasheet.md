@@ -323,10 +323,13 @@ zero cancels.
 
 ## The calibration logic
 
-`rtl/trim_sar.sv`: 19 flops and 61 other cells, 1,559 um² after synthesis (the CI run's `sar_flow`
-folder, reports/.../synth_stat.txt). Its self-checking bench
+`rtl/trim_sar.sv`: 39 flops and 251 other cells, 4,369 um² after synthesis with the background
+mode (19 flops and 61 cells, 1,559 um², before it; `sh flow/run.sh` on this stage's tree,
+reports/.../synth_stat.txt). Its self-checking bench
 (`tb/sar_tb.sv`, around the model, clock duty 40/50/60%, pg falls after done and in the middle
-of calibrations), its reset test (`tb/sar_reset.sv`) and the stock flow (`flow/run.sh`, CORNERS
+of calibrations; since stage 6B also the background protocol: both edges, K, saturation, cut
+windows, bgwin before done and held high, back-to-back windows, against a reference written
+from the RTL's header), its reset test (`tb/sar_reset.sv`) and the stock flow (`flow/run.sh`, CORNERS
 slow and fast, 5% derate, a 400 ns clock with a 50% waveform so that half-cycle paths are timed
 over the shortest half period that a 40–60% duty allows):
 
@@ -341,11 +344,10 @@ over the shortest half period that a 40–60% duty allows):
 | routing violations (DRC and antenna) | 0  | `.ci/run` on a clean clone of 28c5a6d with an empty HOME (17 min 0 s, both README commands), `sar_flow` |
 <!-- end: logic -->
 
-The worst setup-side slack is the bound on pg's release reaching every reset pin (20 ns, pg
-being asynchronous and synchronised); the worst clocked path, cmp to trim[4] over a half cycle,
-has 178.7 ns of slack, and the worst hold is an output (cal) at the fast corner (the same run's
-6_finish.rpt and 6_corner_slack.rpt: setup 18.75 / 19.51 ns and hold 0.355 / 0.115 ns at the
-slow / fast corner).
+The worst setup-side slack is bgwin's path to the held code's flops (bgwin budgeted to arrive
+20 ns before the clk rise that starts a window); the worst hold is register to register at the
+fast corner (`sh flow/run.sh` on this stage's tree, 6_finish.rpt and 6_corner_slack.rpt: setup
+16.95 / 18.66 ns and hold 0.318 / 0.100 ns at the slow / fast corner).
 
 ## Drawn blocks
 
@@ -404,4 +406,8 @@ the chopped background trim (stage 6A) and the latch's input capacitance against
 20 fF. The bias mirror
 and the input switch are not drawn, nor is the top (the wires between blocks carry estimated
 loads). Noise is an estimate from `.noise`; the calibration's decisions on transistors are
-noiseless (ngspice's devices are silent in transient).
+noiseless (ngspice's devices are silent in transient), so the background trim's decision noise
+is judged on the model (`bgtrack`, with the `make yield` figures), not in the converter bench.
+The converter bench runs four of the six mismatch seeds at each corner (CI's time), tracks a
+step that raises the code (downward walks are checked in the logic's bench), and runs one
+conversion after the tracking (none between calibration and the step).

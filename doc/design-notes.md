@@ -1249,3 +1249,62 @@ The flow (`sh flow/run.sh` on this tree): 39 flops and 251 other cells (4,369 um
 synthesis), a 96 x 90.72 um core; setup slack 16.95 ns (bgwin's rise to the held code's flops,
 bgwin budgeted to arrive 20 ns before the clk rise), hold 0.100 ns (fast corner), no routing
 violation.
+
+## Stage 6B: the converter bench
+
+`benches/converter.sp` runs the whole IP, logic co-simulated, as the integrator of a first-order
+fully differential switched-capacitor modulator on the same 2 MHz clk: the pins are its floating
+summing nodes, Ci = 1 pF (two 0.5 pF cap_cmim units, so Cs/Ci = 1/2 by construction), Cs = 0.5 pF,
+bottom-plate sampling through 2u + 2u kit transmission gates, Vref = 0.3 V differential, a second
+sa_latch as the comparator, and a reset T switch across each Ci (the middle held at vcm while
+open, so the gate on the floating node's side sees only the summing node's common-mode drift).
+The offset is read from the residue: the integrator's readings and the bits between give the
+input the loop balanced per period, to uV in four periods, with the pins' current integrated
+as it is in a converter. What the bench's building met:
+
+- **The reading before phase 2 opened missed that opening's charge.** The first draft read the
+  integrator just before phase 2 opened; the charge each opening injects (about 55 uV of output
+  a phase, its sign following the bit) was then left out, an error of 116 uV in one conversion
+  at tt. Fix: the integrator is read in the next phase 1, after phase 2 has opened and the
+  comparator has fired (R + 450 ns).
+- **The residue's pair of readings.** Cs/Ci's own error multiplies the references' sum: the
+  measurement takes the pair of readings whose bits in between sum to zero, so the ratio drops
+  out (a 0.1% ratio error would otherwise bring 150 uV).
+- **CI's time.** The first form (one conversion before the step, 14 tracking windows, the edges
+  strictly alternating) took 255-285 s a run at tt; 30 runs would have taken CI past 30 minutes.
+  With the edge following q (stage 6B's logic note) a 1.5 LSB step needs at most 9 windows; the
+  step now comes right after done, and 9 windows and one conversion take about 190 s a run (tt
+  and ss_hot, two runs at once). The rows run at every corner over four of the six seeds (20
+  runs), and `cal`'s largest time step went from 2 ns to 5 ns (the same figures to five digits
+  at tt in 63% of the time).
+- **The offset sits near its limit by construction.** A 1.5 LSB step leaves a die calibrated
+  near zero residual half an LSB (0.23 mV) from its new nearest code; the modulator's idle
+  pattern then adds the IP's finite gain at its swing, Vref Cs / (2 Ci A): 56 uV at ss_hot's
+  62.5 dB, 30 uV at tt. Nominal runs read 0.265 mV (tt) and 0.291 mV (ss_hot); without the
+  finite gain's share (printed apart, offset_zero_mv) 0.235 mV. The row judges the residue as a
+  converter sees it, finite gain included.
+- **The pins' current** shows in the residue at ff_hot (scratch runs, seeds 1 and 2: -53 and
+  -83 uV a period from the pins' difference, I T / Cs), and its common part moves the summing
+  nodes' common mode by 1 mV at tt, 8.5 mV at ss_hot and 13 mV at ff_hot (sum_cm_mv), as the
+  `pinbias` figures predict.
+
+## Stage 6B: bgtrack, the long behaviour on the model
+
+`benches/bgtrack.py` reads each die's offset and LSBs at codes 0 and +-31 at -40, 27 and 125 C
+on transistors (one ngspice run, `option temp=` as `drift` does), then runs
+`model/bgtrack_tb.sv` (trim_sar in bg mode, the amplifier's model, the latch's model) through a
+-40 -> 125 -> -40 C ramp at 50 K/s with one window per conversion at 1000 conversions a second
+(6600 windows; the dead time between windows is skipped, the temperature stepped by 1 ms a
+window), and the same ramp with bgen low. The decision's error is the `make yield` figures
+referred to the input (the latch's offset at 3 sigma, its sign alternating with the seed, and
+the noise per decision). The model runs at a 10 ns step: the decision's gain is 120.29 there
+against 119.995 at 1 ns (+0.25%), checked within 1% in every run; a whole schedule at 1 ns gave
+the same codes in all 33,200 windows at tt (sample 5) in 85 s against 9 s.
+
+With each die's own offset the drift from -40 to 125 C stays within about 0.3 LSB, so the loop
+rarely moves: bg on and off give the same figure on most dies. Where the residual sits near a
+rounding edge the loop may take the far code for a while (tt sample 5 at -40 C: 25 uV inside the
+edge with the latch's offset pushing toward it; 0.279 mV between windows with the edge rule of
+this stage, 0.209 mV with the code held), still within half an LSB and the decision's error.
+lag_windows counts windows where rounding at the present temperature names another code: near
+an edge that is the dead zone's width, not the loop's response time.
