@@ -133,8 +133,9 @@ Run: `.ci/run` on a clean clone of 28c5a6d with an empty HOME (17 min 0 s, both 
 <!-- end: results -->
 
 Outside CI (recorded with their commands and dates): `make yield` (the calibration yield on the
-model, doc/yield.md and the datasheet) and `make crossings` (each block's shortest bench at the
-ranges' crossings), both rerun on the stage-5 tree with the drawn blocks extracted, in
+model, doc/yield.md and the datasheet), rerun on the stage-6B tree (5d7d025) with the clean-clone
+CI run's folders; `make crossings` (each block's shortest bench at the ranges' crossings), last
+run on the stage-5 tree and not rerun since the input switch's NMOS changed, in
 `doc/design-notes.md`; `make cal-range` (test offsets of about ±10.6 mV at ss_cold and ±11.0 mV
 at ss_hot, codes ±23 and ±24 with the stage-4 reference) was run on the schematic in stage 4 and
 not rerun.

@@ -81,12 +81,14 @@ decision in each of the converter's reset windows (rtl/trim_sar.sv):
   reconnected to the pins and the outputs have settled in its reset feedback. bgwin may fall
   any time after bgbusy has fallen (before the clk fall that follows W2, for a window every
   three cycles); falling earlier cuts the window short.
-- **The loop.** With the held code c, windows test in turn the up edge (effective code c + ½:
-  trial c + 1 for c ≥ 0, c for c < 0, the half cell taking ½ LSB toward zero) and the down edge
-  (c − ½), up first after each done; c moves by one LSB only after K = 4 consecutive tests of
-  one edge agree (at most 2K − 1 = 7 windows per LSB), saturating at ±31 (at ±31 the outward
-  test is replaced by the inward one). The code rests on the nearest code with a one-LSB dead
-  zone. K is set from the decision's noise and the latch's offset (rtl/trim_sar.sv, parameter
+- **The loop.** With the held code c, a window tests the up edge (effective code c + ½: trial
+  c + 1 for c ≥ 0, c for c < 0, the half cell taking ½ LSB toward zero) or the down edge
+  (c − ½): up first after each done, then the edge the last decision pointed to, so on the
+  nearest code (every test saying stay) the edges alternate, and a vote to move is followed by
+  a test of its own edge. c moves by one LSB only after K = 4 consecutive votes of one edge: a
+  walk of n LSB takes 4n windows, 4n + 1 when the first window tests the other edge (within
+  2K − 1 = 7 per LSB), saturating at ±31 (there the outward test is replaced by the inward
+  one). The code rests on the nearest code with a one-LSB dead zone. K is set from the decision's noise and the latch's offset (rtl/trim_sar.sv, parameter
   BG_K): a code whose nearer edge is 0.2 LSB away does not move in 10^4 windows (`bgtrack`).
 - **Mode changes.** pg low ends a window at once (the foreground reset; the code is kept until
   the next pg rise clears it and calibrates); bgen or bgwin falling before bgbusy ends the

@@ -13,7 +13,9 @@ of this stage's tree); in it the OTA core, the trim DAC, its reference and the l
 **extracted** layouts (capacitance only), the bias mirror and the switches schematics, and the
 wires between blocks keep the top netlist's estimated loads (signoff's table calls such rows
 "met on the schematic", since not every block is drawn). Since stage 5 the figures are from
-`.ci/run` on a clean clone of 28c5a6d; rows not touched by stage 5 keep their stage's run. Figures are the worst over the corners and
+`.ci/run` on a clean clone of 28c5a6d; rows not touched by stage 5 keep their stage's run. Stage
+6B's rows (Y1, Y2, H1–H5, J1–J5, K1–K3 and its fault) are from `.ci/run` on a clean clone of
+5d7d025 (23 min 6 s, every configuration SIGNOFF PASS). Figures are the worst over the corners and
 mismatch samples that the row names.
 
 | finding | test or run in the project | status |
@@ -22,7 +24,7 @@ mismatch samples that the row names.
 | R2 — no CM loop break outside the core | `ota_core` has pins `cms` and `cmi`, joined in `pegged_ota` and every bench but `loop`, where Tian's probe sits between them; `loop` prints `pm_cm_deg` and the CM crossover `fc_cm_mhz`; both are labelled pins of the drawn core | met (stage-5 CI run, extracted blocks): pm_cm ≥ 58.98 deg (ff_hot), CM crossover 5.0–9.9 MHz |
 | R3 — bandwidth target set at tt | `ac` and `loop` at all five corners; the non-dominant pole from the core's own transfer (`ac.p2_ratio`, row `nondominant_pole`, V1) | met (stage-5 CI run): UGB 37.44 MHz at ss_hot, 80.1 MHz at ff_cold; p2 ≥ 3.06× the core's UGB (ff_cold; 3.15 before the DAC and latch were drawn); pm_diff ≥ 87.5 deg |
 | R4 — trim LSB follows kT/q | `trim` at all corners prints range and LSB; `cal` over 6 seeds at every corner (`offset_cal`); since stage 4 the DAC's reference tracks the pair's gm (`trim_ref`, W1) | met: with the flat reference (stages 1–3) range ≥ 12.415 mV, LSB 0.688 mV at ss_hot, the 0.3 mV stretch missed in 2 of 30; with `trim_ref` (CI run of stage 4) LSB 0.4539–0.4638 mV over the five corners, range ≥ 14.071 mV (ff_cold), offset after calibration ≤ 0.225 mV over 30 draws, the stretch met at every corner; stage-5 CI run (drawn DAC, reference, latch): the same LSB and range, offset after ≤ 0.217 mV |
-| R5 — two cycles a decision | `cal.t_done_us` at every corner (`done_time`), cycle-counted schedule in `rtl/trim_sar.sv`; the logic's bench `sar_tb` (row `sar_bench`) at 40, 50 and 60% clock duty checks done within 12 us of pg in every calibration | met: 8.60 us at every corner and seed (transistors); at most 8.99 us over 407 calibrations of `sar_tb` (RTL) |
+| R5 — two cycles a decision | `cal.t_done_us` at every corner (`done_time`), cycle-counted schedule in `rtl/trim_sar.sv`; the logic's bench `sar_tb` (row `sar_bench`) at 40, 50 and 60% clock duty checks done within 12 us of pg in every calibration | met: 8.60 us at every corner and seed (transistors); at most 8.99 us over 407 calibrations of `sar_tb` (RTL; 444 since stage 6B, the same bound) |
 | R6 — equaliser strength, mid-rail dead band | `cal` prints the output difference as each eq opens (`eq_step_mv`, budget ≤ 3 mV) and 20 ns later (`eq_out20_mv`); `cal` runs at ss_cold in CI and at the slow-cold crossing (`make crossings`) | met: eq_step 0.75–1.68 mV at ss_cold, ≤ 0.87 mV elsewhere (stage-4 CI run, extracted core) after the d1 and output equalisers were strengthened (V4); ≤ 0.90 mV at every corner and seed in the stage-5 CI run (extracted blocks, other dies); the crossings in `doc/design-notes.md` (`make crossings`) |
 | R7 — DC gain allowance at the hot corners | `ac` at all five corners; gm/ID and gm/gds sweeps of sg13_lv at 27 and 125 C (`make sizing`, `sizing/gmid.py`), cited in `doc/design-notes.md` | met: 62.61 dB at ss_hot, 66.8 dB at ff_hot (extracted core); below the plan's 64 dB hot target since V1 shortened M6 and the pair's top devices, 2.6 dB above the row |
 | S1 — a live input during calibration | `cal_switch` opens the gates from the pins and ties them to vcm while cal; the `cal` bench keeps a 10 mV peak, 100 kHz differential source live through 1 kOhm per side during calibration, so the decisions meet both signs | met: offset after calibration ≤ 0.342 mV at every corner with the source live |
@@ -44,23 +46,23 @@ mismatch samples that the row names.
 | G2 — a bare replica with unequal drain voltages | both replica drains at PMOS composite diodes at about the same current per square (P1 on the low side, P5 taking the difference on the high side), the difference copied into the DAC's diode by P6; the LSB at 1.08 V (ss) and 1.32 V (ff) | met: the drains within −19 to +49 mV of each other over −40..125 C at tt, ss_cold and ff_cold (operating points of scratch runs on the final sizes, design notes); since stage 5 a row on the drawn reference alone, `ref_drains` (≤ 60 mV): 7.0–48.5 mV over the five corners (CI run); LSB 0.4638 (ss, 1.08 V) and 0.4539 mV (ff, 1.32 V) at −40 C |
 | G3 — the replica's offset sits in series with V_R | replica devices 23.4u/16u (374 um², sigma(dVth) 0.29 mV, 0.45% of V_R), the tail mirror's cells ×4 (the spread's main source, found with per-instance mismatch switched off); row `trim_range_mismatch` (`trim.range_mv` over six seeds, every corner, ≥ 12 mV); `make yield` draws each die's LSB from those runs | met (stage-4 CI run): range ≥ 13.734 mV (ff_cold sample 5), LSB over the seeds 0.4457–0.4729 mV; stage-5 CI run (drawn reference): ≥ 13.878 mV (ff_cold sample 6), 0.4482–0.4772 mV; on the reference alone (`signoff/trim_ref.toml`) V_R within 0.08% of 2 vcm / 19 and the effective V_R 60.6–63.6 mV at every corner (rows `ref_vr_ratio`, `ref_vr_eff`) |
 | G4 — the drift row could not close on the plan's temperature target | rows `lsb_tempco` (≤ 1.5%) and `offset_drift` (seeds and ±5 mV), ±10 mV reported; V_R's compression counted, and used against the rest of the chain's bow (design notes) | met: lsb_tempco ≤ 0.996%, offset_drift ≤ 0.436 mV (stage-4 CI run); ≤ 0.890%, ≤ 0.496 mV (stage-5 CI run) |
-| G5 — planted circuit faults stop failing | each planted fault rerun by the CI run's faults check; the DAC diode's extra cell measured on a patched copy with the new reference, then re-aimed (F2 row). Stage 5 draws the DAC and its reference, so the benches simulate their extractions: both circuit faults now patch the netlist and the layout script alike, with `build = "make layout"` (LVS stays clean, the circuit is wrong): `dac_sign_swapped` in `signoff/pegged_ota.toml` (must fail `spec:function_tt`) and in `signoff/trim_dac.toml` (`spec:dac_step`); `ref_divider_wrong_tap` in `signoff/pegged_ota.toml` (`spec:trim_range`) and in `signoff/trim_ref.toml` (`spec:ref_vr_ratio`) | met (stage-5 CI run, faults checks of all five configurations): `dac_sign_swapped` caught by function_tt (15.4–16.2 mV) and by dac_step (1 LSB in 30 of 30); `ref_divider_wrong_tap` by trim_range (7.44–7.69 mV) and by ref_vr_ratio (49.95–49.99%); `sar_magnitude_wrong_compare` by sar_bench (399); `pair_drain_wrong_side` and `dac_unit_wrong_weight` by LVS. Stage 4: the extra cell left 12.886 mV at ff_hot (every row passes, retired) |
-| Y1 — the pins' input current on a converter's floating summing nodes | `pinbias` (benches/pinbias.sp, new): the whole circuit, cal low, both pins at 0.6 V, each pin's current over five corners and six seeds (rows `input_bias`, `input_bias_diff`, `input_bias_offset`, reported); the devices found with a scratch deck of cal_switch alone (every terminal through its own source; doc/design-notes.md, "the pins' input current"); `converter` (the IP as a converter's integrator, floating summing nodes, offset read from the residue, where the pins' current is integrated) | fixed: the current is cal_switch's: the series PMOS's junctions to its n-well (12.5 nA at ff_hot, common to both pins) and the series NMOS's gate current (3.6 nA, the part that follows the mismatch draw). The NMOS 76u → 19u: per pin @@PIN_FFHOT@@ nA at ff_hot (15.7 before), the pins' difference ≤ @@PIN_DIFF@@ nA (0.135 before), ≤ @@PIN_UV@@ uV as a converter's offset at 2 MHz and 0.5 pF (135 before); R_on 490 Ohm worst (288 before), no row lost (ac, loop, step on this stage's CI run); converter_offset ≤ @@CONV_OFF@@ mV at every corner and seed |
+| G5 — planted circuit faults stop failing | each planted fault rerun by the CI run's faults check; the DAC diode's extra cell measured on a patched copy with the new reference, then re-aimed (F2 row). Stage 5 draws the DAC and its reference, so the benches simulate their extractions: both circuit faults now patch the netlist and the layout script alike, with `build = "make layout"` (LVS stays clean, the circuit is wrong): `dac_sign_swapped` in `signoff/pegged_ota.toml` (must fail `spec:function_tt`) and in `signoff/trim_dac.toml` (`spec:dac_step`); `ref_divider_wrong_tap` in `signoff/pegged_ota.toml` (`spec:trim_range`) and in `signoff/trim_ref.toml` (`spec:ref_vr_ratio`) | met (stage-5 CI run, faults checks of all five configurations): `dac_sign_swapped` caught by function_tt (15.4–16.2 mV) and by dac_step (1 LSB in 30 of 30); `ref_divider_wrong_tap` by trim_range (7.44–7.69 mV) and by ref_vr_ratio (49.95–49.99%); `sar_magnitude_wrong_compare` by sar_bench (399; 700 on stage 6B's logic and bench); `pair_drain_wrong_side` and `dac_unit_wrong_weight` by LVS. Stage 4: the extra cell left 12.886 mV at ff_hot (every row passes, retired) |
+| Y1 — the pins' input current on a converter's floating summing nodes | `pinbias` (benches/pinbias.sp, new): the whole circuit, cal low, both pins at 0.6 V, each pin's current over five corners and six seeds (rows `input_bias`, `input_bias_diff`, `input_bias_offset`, reported); the devices found with a scratch deck of cal_switch alone (every terminal through its own source; doc/design-notes.md, "the pins' input current"); `converter` (the IP as a converter's integrator, floating summing nodes, offset read from the residue, where the pins' current is integrated) | fixed: the current is cal_switch's: the series PMOS's junctions to its n-well (12.5 nA at ff_hot, common to both pins) and the series NMOS's gate current (3.6 nA, the part that follows the mismatch draw). The NMOS 76u → 19u: per pin 13.0 nA at ff_hot (15.7 before), the pins' difference ≤ 0.046 nA (0.135 before), ≤ 46 uV as a converter's offset at 2 MHz and 0.5 pF (135 before); R_on 490 Ohm worst (288 before), no row lost (ac, loop, step on this stage's CI run); converter_offset ≤ 0.261 mV at every corner and seed |
 | Y2 — trim_ref's tail comment against its netlist | `spice/trim_ref.sp`: the comment now names the instance's 11.6u/6u (4.75 uA at tt), the size of attempt 3 (kept) in doc/design-notes.md, which `layout/trim_ref.tcl` draws; LVS of the drawn reference (`signoff run signoff/trim_ref.toml`) | fixed (a comment; trim_ref LVS clean in this stage's CI run) |
-| H1 — the loop reads the converter's clocked signal as offset | 6B's decisions run inside the converter's reset window with cal high (pins open, gates at vcm): the converter's signal never reaches the gates. `converter` runs the whole IP as the integrator of a first-order switched-capacitor modulator with windows between conversions and counts the code's steps against the nearest code (row `converter_wrong_steps`, 0, five corners by six seeds); `sar_tb`'s background cases | met: 0 wrong steps in every run (@@CI@@) |
-| H2 — a sign-sign loop on a quantised code limit-cycles | a one-LSB dead zone: the code moves only after K = 4 agreeing tests of one edge of its band (c + ½ or c − ½), no dither; `sar_tb` (correct codes hold 20 windows; K exactly); `bgtrack` (the model, each die's offsets and LSBs at three temperatures read on transistors): row `bgtrack_hold` (10^4 windows with the nearer edge 0.2 LSB away, the latch's offset at 3 sigma toward it, noise on: 0 moves) and row `bgtrack_offset` (the worst offset between windows over a −40 → 125 → −40 C ramp, ≤ 0.3 mV) | met: 0 moves at every process and seed; worst offset between windows @@BGT@@ mV |
+| H1 — the loop reads the converter's clocked signal as offset | 6B's decisions run inside the converter's reset window with cal high (pins open, gates at vcm): the converter's signal never reaches the gates. `converter` runs the whole IP as the integrator of a first-order switched-capacitor modulator with windows between conversions and counts the code's steps against the nearest code (row `converter_wrong_steps`, 0, five corners by six seeds); `sar_tb`'s background cases | met: 0 wrong steps in all 20 runs (five corners by seeds 1-4; clean-clone CI run of 5d7d025) |
+| H2 — a sign-sign loop on a quantised code limit-cycles | a one-LSB dead zone: the code moves only after K = 4 agreeing tests of one edge of its band (c + ½ or c − ½), no dither; `sar_tb` (correct codes hold 20 windows; K exactly); `bgtrack` (the model, each die's offsets and LSBs at three temperatures read on transistors): row `bgtrack_hold` (10^4 windows with the nearer edge 0.2 LSB away, the latch's offset at 3 sigma toward it, noise on: 0 moves) and row `bgtrack_offset` (the worst offset between windows over a −40 → 125 → −40 C ramp, ≤ 0.3 mV) | met: 0 moves at every process and seed; worst offset between windows 0.279 mV |
 | H3 — a series switch at the Miller node costs the non-dominant pole | 6A (the choppers): the plan keeps every switch out of the Miller network and the outputs (choppers at the gates, the pair's composite drains and the loads' drains, K1, K2). 6B adds no switch to the analog path | open: 6A not built (`chopper` in signoff/pending) |
-| H4 — the tracking bench reads the offset with chopping stopped | 6B's part: `converter` reads the offset the converter integrates with floating summing nodes, from the residue and from the summing nodes at the end of each integrating phase (row `converter_offset`); the chopped mean and ripple over whole chop periods are 6A's | 6B part met: converter_offset ≤ @@CONV_OFF@@ mV; chopped mean and ripple open (6A not built) |
+| H4 — the tracking bench reads the offset with chopping stopped | 6B's part: `converter` reads the offset the converter integrates with floating summing nodes, from the residue and from the summing nodes at the end of each integrating phase (row `converter_offset`); the chopped mean and ripple over whole chop periods are 6A's | 6B part met: converter_offset ≤ 0.261 mV; chopped mean and ripple open (6A not built) |
 | H5 — held chop states hide what a running chopper costs | 6A: chop every N ≥ 16 clk, rows with chopping on | open: 6A not built |
 | J1 — the pair's top devices are not cascodes | 6A: the plan now puts no cascode in (K1) and chops the whole composite pair at its drains | open: 6A not built |
 | J2 — the cascoded load budgeted at its loosest corner | 6A: the plan now has no PMOS cascode (K2); the loads chopped at their drains | open: 6A not built |
-| J3 — a one-LSB code with a ±½ LSB dither leaves up to one LSB of ripple | 6B has no dither: the code rests on the nearest code, and the offset between windows is what a foreground calibration leaves at the present temperature; row `bgtrack_offset` (≤ 0.3 mV) | met: @@BGT@@ mV worst (model, 18 runs) |
-| J4 — through a ΔΣ integrator the latch sees almost no evidence | 6B reads no bitstream: each window is a foreground integrating decision (the amplifier's gain over one clk period, 110–249, against the latch's offset); K from the yield's decision error (rtl/trim_sar.sv); a walk of n LSB takes 4n windows, 4n + 1 when the first tests the other edge, within 2K − 1 per LSB: `sar_tb` (exact counts), `converter` (row `converter_track`: the code reaches the new nearest code after a 1.5 LSB offset step within 2K − 1 windows per LSB) | met (@@CI@@) |
+| J3 — a one-LSB code with a ±½ LSB dither leaves up to one LSB of ripple | 6B has no dither: the code rests on the nearest code, and the offset between windows is what a foreground calibration leaves at the present temperature; row `bgtrack_offset` (≤ 0.3 mV) | met: 0.279 mV worst (model, 18 runs) |
+| J4 — through a ΔΣ integrator the latch sees almost no evidence | 6B reads no bitstream: each window is a foreground integrating decision (the amplifier's gain over one clk period, 110–249, against the latch's offset); K from the yield's decision error (rtl/trim_sar.sv); a walk of n LSB takes 4n windows, 4n + 1 when the first tests the other edge, within 2K − 1 per LSB: `sar_tb` (exact counts), `converter` (row `converter_track`: the code reaches the new nearest code after a 1.5 LSB offset step within 2K − 1 windows per LSB) | met: the code reached the new nearest code after 4 windows (1 LSB) or 8 (2 LSB), within 7 per LSB, in all 20 runs (`converter_track`, clean-clone CI run of 5d7d025); sar_tb's move cases at the exact counts |
 | J5 — the application benches cannot run on transistors, and read zero at their inputs | short transistor runs and the model: `converter` (tens of clock periods, the offset read from the residue and the summing nodes, to uV, not from bit means; five corners by six seeds) and `bgtrack` (the long ramp on the model, its offsets and LSBs from transistors at three temperatures) | 6B part met; the chopped means on the model are 6A's (open) |
 | K1 — a chopper at the cascodes' sources is a pole in the differential path | 6A: no cascode; the pair chopper at the composite pair's drains, p2 bought back first | open: 6A not built |
 | K2 — the load stack has no room for a cascode at ff_hot | 6A: no PMOS cascode; the loads chopped at their drains | open: 6A not built |
 | K3 — the chopped mean leaves out what sits outside the chopper | 6A: the whole composite pair and the loads inside the choppers, each switch its own instance | open: 6A not built |
-| Background trim fault | `tests/faults/bg_edges_swapped.patch`: each background window runs the other edge's trial in `rtl/trim_sar.sv`; [[fault]] `bg_edges_swapped`, must fail `spec:sar_bench` | caught (@@CI@@; 2534 failures on a scratch copy) |
-| Logic fault | `tests/faults/sar_magnitude_wrong_compare.patch`: t3 kept on the wrong comparison in `rtl/trim_sar.sv`; [[fault]] `sar_magnitude_wrong_compare`, must fail `spec:sar_bench` | caught (CI run, faults check; 399 failures on a copy) |
+| Background trim fault | `tests/faults/bg_edges_swapped.patch`: each background window runs the other edge's trial in `rtl/trim_sar.sv`; [[fault]] `bg_edges_swapped`, must fail `spec:sar_bench` | caught (clean-clone CI run of 5d7d025, faults check: sar_bench 2534) |
+| Logic fault | `tests/faults/sar_magnitude_wrong_compare.patch`: t3 kept on the wrong comparison in `rtl/trim_sar.sv`; [[fault]] `sar_magnitude_wrong_compare`, must fail `spec:sar_bench` | caught (CI run, faults check; 399 failures on a copy; 700 in the clean-clone CI run of 5d7d025, the patch regenerated for the background mode's register name) |
 | Layout fault, DAC | `tests/faults/dac_unit_wrong_weight.patch`: one unit of the 8-weight with its drain strapped to the 4-weight's x line in `layout/trim_dac.tcl` (a slip of one line name); [[fault]] in `signoff/trim_dac.toml` with `build = "make layout"`, must fail `lvs` | caught by LVS (stage-5 CI run, `signoff run signoff/trim_dac.toml`, faults check): x3 with 10 source/drain terminals in the schematic against 7 in the layout, x2 6 against 9 |
 | Layout fault | `tests/faults/pair_drain_wrong_side.patch`: the inp-side pair tops' drains strapped to the d1n track in `layout/ota_core.tcl`; [[fault]] in `signoff/ota_core.toml` with `build = "make layout"` | caught by LVS (`signoff run signoff/ota_core.toml`, faults check) |
