@@ -85,25 +85,25 @@ same table, the figures per corner, the model's parameters, the 500-draw calibra
 | row | limit | worst figure | where | met | source | run |
 |---|---|---|---|---|---|---|
 | dc_gain | ≥ 60 dB | 62.61 dB | ss_hot | yes | extracted core, DAC, reference and latch; bias and switch schematic | `ac`, 5 runs |
-| ugbw | ≥ 35 MHz | 37.44 MHz | ss_hot | yes | extracted core, DAC, reference and latch; bias and switch schematic | `ac`, 5 runs |
-| pm_diff | ≥ 60 deg | 87.55 deg | ff_hot | yes | extracted core, DAC, reference and latch; bias and switch schematic | `loop`, 5 runs |
-| pm_cm | ≥ 50 deg | 58.98 deg | ff_hot | yes | extracted core, DAC, reference and latch; bias and switch schematic | `loop`, 5 runs |
-| offset_cal | ≤ 0.6 mV | 0.2169 mV | ss_cold sample 2 | yes | extracted core, DAC, reference and latch; bias and switch schematic; trim_sar RTL co-simulated | `cal`, 30 runs |
-| done_time | ≤ 12 us | 8.602 us | ff_cold sample 5 | yes | extracted core, DAC, reference and latch; bias and switch schematic; trim_sar RTL co-simulated | `cal`, 30 runs |
-| settling | ≤ 120 ns | 89.49 ns | ss_hot | yes | extracted core, DAC, reference and latch; bias and switch schematic | `step`, 5 runs |
+| ugbw | ≥ 35 MHz | 37.61 MHz | ss_hot | yes | extracted core, DAC, reference and latch; bias and switch schematic | `ac`, 5 runs |
+| pm_diff | ≥ 60 deg | 87.42 deg | ff_hot | yes | extracted core, DAC, reference and latch; bias and switch schematic | `loop`, 5 runs |
+| pm_cm | ≥ 50 deg | 58.78 deg | ff_hot | yes | extracted core, DAC, reference and latch; bias and switch schematic | `loop`, 5 runs |
+| offset_cal | ≤ 0.6 mV | 0.217 mV | ss_cold sample 2 | yes | extracted core, DAC, reference and latch; bias and switch schematic; trim_sar RTL co-simulated | `cal`, 30 runs |
+| done_time | ≤ 12 us | 8.602 us | ss_cold sample 1 | yes | extracted core, DAC, reference and latch; bias and switch schematic; trim_sar RTL co-simulated | `cal`, 30 runs |
+| settling | ≤ 120 ns | 84.69 ns | ss_hot | yes | extracted core, DAC, reference and latch; bias and switch schematic | `step`, 5 runs |
 | power | ≤ 0.8 mW | 0.7451 mW | tt | yes | extracted core, DAC, reference and latch; bias and switch schematic | `power`, 1 run |
 | trim_range | ≥ 12 mV | 14.07 mV | ff_cold | yes | extracted core, DAC, reference and latch; bias and switch schematic | `trim`, 5 runs |
 | headroom | ≥ 0 mV | 73.41 mV | ss_cold | yes | extracted core, DAC, reference and latch; bias and switch schematic | `headroom`, 1 run |
 | function_tt | ≤ 0.6 mV | 0.04243 mV | tt sample 3 | yes | extracted core, DAC, reference and latch; bias and switch schematic; trim_sar RTL co-simulated | `cal`, 3 runs |
-| function | ≤ 0.6 mV | 0.2169 mV | ss_cold sample 2 | yes | extracted core, DAC, reference and latch; bias and switch schematic; trim_sar RTL co-simulated | `cal`, 15 runs |
-| startup | ≤ 2 us | 1.191 us | ss_cold | yes | extracted core, DAC, reference and latch; bias and switch schematic | `startup`, 5 runs |
-| model_settling | ≤ 15 % | 12.14 % | ff_cold | yes | model against the extracted blocks (same corner) | `model`, 5 runs |
+| function | ≤ 0.6 mV | 0.217 mV | ss_cold sample 2 | yes | extracted core, DAC, reference and latch; bias and switch schematic; trim_sar RTL co-simulated | `cal`, 15 runs |
+| startup | ≤ 2 us | 1.189 us | ss_cold | yes | extracted core, DAC, reference and latch; bias and switch schematic | `startup`, 5 runs |
+| model_settling | ≤ 15 % | 12.28 % | ff_cold | yes | model against the extracted blocks (same corner) | `model`, 5 runs |
 | sar_bench | ≤ 0  | 0  | RTL, no analog corner | yes | trim_sar RTL around the model, Icarus | `sar_tb`, 1 run |
 | sar_reset | ≤ 0  | 0  | RTL, no analog corner | yes | trim_sar RTL, Icarus | `sar_reset`, 1 run |
-| sar_setup_slack | ≥ 0 ns | 18.75 ns | slow and fast Liberty | yes | trim_sar after the stock flow, routed, extracted parasitics | `sar_flow`, 1 run |
-| sar_hold_slack | ≥ 0 ns | 0.1147 ns | slow and fast Liberty | yes | trim_sar after the stock flow, routed, extracted parasitics | `sar_flow`, 1 run |
+| sar_setup_slack | ≥ 0 ns | 16.95 ns | slow and fast Liberty | yes | trim_sar after the stock flow, routed, extracted parasitics | `sar_flow`, 1 run |
+| sar_hold_slack | ≥ 0 ns | 0.1003 ns | slow and fast Liberty | yes | trim_sar after the stock flow, routed, extracted parasitics | `sar_flow`, 1 run |
 | sar_route | ≤ 0  | 0  | routed once | yes | trim_sar after the stock flow, routed | `sar_flow`, 1 run |
-| offset_cal_stretch | ≤ 0.3 mV (stretch) | 0.2169 mV | ss_cold sample 2 | yes | extracted core, DAC, reference and latch; bias and switch schematic; trim_sar RTL co-simulated | `cal`, 30 runs |
+| offset_cal_stretch | ≤ 0.3 mV (stretch) | 0.217 mV | ss_cold sample 2 | yes | extracted core, DAC, reference and latch; bias and switch schematic; trim_sar RTL co-simulated | `cal`, 30 runs |
 | offset_before | reported, never gates | 1.64 mV | ff_hot sample 2 | — | extracted core, DAC, reference and latch; bias and switch schematic; trim_sar RTL co-simulated | `cal`, 30 runs |
 | nondominant_pole | ≥ 3  | 3.063  | ff_cold | yes | extracted core, DAC, reference and latch; bias and switch schematic | `ac`, 5 runs |
 | cm_settle | ≤ 3  | 3  | tt | yes | extracted core, DAC, reference and latch; bias and switch schematic | `cmstep`, 5 runs |
@@ -111,15 +111,26 @@ same table, the figures per corner, the model's parameters, the 500-draw calibra
 | offset_drift | ≤ 0.6 mV | 0.4958 mV | tt sample 2 | yes | extracted core, DAC, reference and latch; bias and switch schematic | `drift`, 18 runs |
 | lsb_tempco | ≤ 1.5 % | 0.8903 % | ff_cold sample 2 | yes | extracted core, DAC, reference and latch; bias and switch schematic | `drift`, 18 runs |
 | offset_drift_10mv | reported, never gates | 0.4908 mV | tt sample 2 | — | extracted core, DAC, reference and latch; bias and switch schematic | `drift`, 18 runs |
-| noise_1khz | reported, never gates | 237.4 nV/rtHz | ss_hot | — | extracted core, DAC, reference and latch; bias and switch schematic; estimate from .noise | `noise`, 5 runs |
-| noise_1mhz | reported, never gates | 17.12 nV/rtHz | ss_hot | — | extracted core, DAC, reference and latch; bias and switch schematic; estimate from .noise | `noise`, 5 runs |
-| noise_integrated | reported, never gates | 113.1 uV | ff_hot | — | extracted core, DAC, reference and latch; bias and switch schematic; estimate from .noise | `noise`, 5 runs |
+| noise_1khz | reported, never gates | 237.5 nV/rtHz | ss_hot | — | extracted core, DAC, reference and latch; bias and switch schematic; estimate from .noise | `noise`, 5 runs |
+| noise_1mhz | reported, never gates | 17.41 nV/rtHz | ss_hot | — | extracted core, DAC, reference and latch; bias and switch schematic; estimate from .noise | `noise`, 5 runs |
+| noise_integrated | reported, never gates | 114.3 uV | ff_hot | — | extracted core, DAC, reference and latch; bias and switch schematic; estimate from .noise | `noise`, 5 runs |
 | psrr_dc | reported, never gates | 63.48 dB | ss_cold sample 4 | — | extracted core, DAC, reference and latch; bias and switch schematic | `rejection`, 30 runs |
-| psrr_1mhz | reported, never gates | 60.77 dB | ss_hot sample 5 | — | extracted core, DAC, reference and latch; bias and switch schematic | `rejection`, 30 runs |
+| psrr_1mhz | reported, never gates | 60.87 dB | ss_hot sample 5 | — | extracted core, DAC, reference and latch; bias and switch schematic | `rejection`, 30 runs |
 | cmrr_dc | reported, never gates | 64.64 dB | ss_cold sample 4 | — | extracted core, DAC, reference and latch; bias and switch schematic | `rejection`, 30 runs |
-| cmrr_1mhz | reported, never gates | 64.57 dB | ss_cold sample 4 | — | extracted core, DAC, reference and latch; bias and switch schematic | `rejection`, 30 runs |
+| cmrr_1mhz | reported, never gates | 64.58 dB | ss_cold sample 4 | — | extracted core, DAC, reference and latch; bias and switch schematic | `rejection`, 30 runs |
 | slew_rate | reported, never gates | 26.44 V/us | ss_hot | — | extracted core, DAC, reference and latch; bias and switch schematic | `swing`, 5 runs |
 | output_swing | reported, never gates | 1.165 V | ss_hot | — | extracted core, DAC, reference and latch; bias and switch schematic | `swing`, 5 runs |
+| input_bias | reported, never gates | 13.02 nA | ff_hot sample 1 | — | extracted core, DAC, reference and latch; bias and switch schematic | `pinbias`, 30 runs |
+| input_bias_diff | reported, never gates | 0.04555 nA | ff_hot sample 2 | — | extracted core, DAC, reference and latch; bias and switch schematic | `pinbias`, 30 runs |
+| input_bias_offset | reported, never gates | 45.55 uV | ff_hot sample 2 | — | extracted core, DAC, reference and latch; bias and switch schematic | `pinbias`, 30 runs |
+| converter_offset | ≤ 0.3 mV | 0.261 mV | ss_hot sample 3 | yes | extracted core, DAC, reference and latch; bias and switch schematic; trim_sar RTL co-simulated; in a switched-capacitor modulator (kit switches, cap_cmim) | `converter`, 20 runs |
+| converter_wrong_steps | ≤ 0  | 0  | tt sample 1 | yes | extracted core, DAC, reference and latch; bias and switch schematic; trim_sar RTL co-simulated; in a switched-capacitor modulator (kit switches, cap_cmim) | `converter`, 20 runs |
+| converter_track | ≥ 1  | 1  | tt sample 1 | yes | extracted core, DAC, reference and latch; bias and switch schematic; trim_sar RTL co-simulated; in a switched-capacitor modulator (kit switches, cap_cmim) | `converter`, 20 runs |
+| converter_track_windows | reported, never gates | 8  | tt sample 3 | — | extracted core, DAC, reference and latch; bias and switch schematic; trim_sar RTL co-simulated; in a switched-capacitor modulator (kit switches, cap_cmim) | `converter`, 20 runs |
+| bgtrack_offset | ≤ 0.3 mV | 0.2792 mV | tt sample 5 | yes | model with trim_sar RTL in bg mode; its offsets and LSBs from extracted core, DAC and reference at -40, 27, 125 C | `bgtrack`, 18 runs |
+| bgtrack_hold | ≤ 0  | 0  | tt sample 1 | yes | model with trim_sar RTL in bg mode; its offsets and LSBs from extracted core, DAC and reference at -40, 27, 125 C | `bgtrack`, 18 runs |
+| bgtrack_lag | reported, never gates | 221.0  | ff_cold sample 2 | — | model with trim_sar RTL in bg mode; its offsets and LSBs from extracted core, DAC and reference at -40, 27, 125 C | `bgtrack`, 18 runs |
+| bgtrack_offset_off | reported, never gates | 0.2538 mV | ff_cold sample 2 | — | model with trim_sar RTL in bg mode; its offsets and LSBs from extracted core, DAC and reference at -40, 27, 125 C | `bgtrack`, 18 runs |
 | core_ugbw (ota_core.toml) | ≥ 35 MHz | 38.27 MHz | ss_hot | yes | extracted core alone | `core_ac`, 5 runs |
 | dac_step (trim_dac.toml) | ≤ 0.25 LSB | 0.06758 LSB | ss_cold sample 1 | yes | extracted trim_dac alone | `dac_step`, 30 runs |
 | ref_vr_ratio (trim_ref.toml) | ≤ 1 % | 0.07862 % | ff_hot | yes | extracted trim_ref alone | `ref_vr`, 5 runs |
@@ -129,7 +140,7 @@ same table, the figures per corner, the model's parameters, the 500-draw calibra
 | latch_decision (sa_latch.toml) | ≤ 20 ns | 3.322 ns | ss_hot | yes | extracted sa_latch alone | `latch_time`, 5 runs |
 | latch_cin (sa_latch.toml) | ≤ 20 fF (stretch) | 62.54 fF | ff_cold | no (stretch) | extracted sa_latch alone | `latch_time`, 5 runs |
 
-Run: `.ci/run` on a clean clone of 28c5a6d with an empty HOME (17 min 0 s, both README commands): `signoff run signoff/pegged_ota.toml` (build/signoff/pegged_ota/spec/values.csv) and `signoff run signoff/CELL.toml` for each drawn block (ota_core, trim_dac, trim_ref, sa_latch); all 34 source files that signoff lists as the runs' inputs equal this tree's (28c5a6d); no file of the design, its benches, model, logic, layout script or configurations (spice, benches, model, rtl, tb, flow, layout, signoff, tests, Makefile) differs from 28c5a6d. Verdicts: pegged_ota SIGNOFF PASS, ota_core SIGNOFF PASS, trim_dac SIGNOFF PASS, trim_ref SIGNOFF PASS, sa_latch SIGNOFF PASS. Planted faults: sar_magnitude_wrong_compare caught (by spec:sar_bench); ref_divider_wrong_tap caught (by spec:trim_range); dac_sign_swapped caught (by spec:function_tt); pair_drain_wrong_side caught (by lvs:ota_core); dac_unit_wrong_weight caught (by lvs:trim_dac); dac_sign_swapped caught (by spec:dac_step); ref_divider_wrong_tap caught (by spec:ref_vr_ratio).
+Run: `.ci/run` on a clean clone of 5d7d025 with an empty HOME (23 min 6 s, both README commands): `signoff run signoff/pegged_ota.toml` (build/signoff/pegged_ota/spec/values.csv) and `signoff run signoff/CELL.toml` for each drawn block (ota_core, trim_dac, trim_ref, sa_latch); all 37 source files that signoff lists as the runs' inputs equal this tree's (df9a328); no file of the design, its benches, model, logic, layout script or configurations (spice, benches, model, rtl, tb, flow, layout, signoff, tests, Makefile) differs from 5d7d025. Verdicts: pegged_ota SIGNOFF PASS, ota_core SIGNOFF PASS, trim_dac SIGNOFF PASS, trim_ref SIGNOFF PASS, sa_latch SIGNOFF PASS. Planted faults: bg_edges_swapped caught (by spec:sar_bench); sar_magnitude_wrong_compare caught (by spec:sar_bench); ref_divider_wrong_tap caught (by spec:trim_range); dac_sign_swapped caught (by spec:function_tt); pair_drain_wrong_side caught (by lvs:ota_core); dac_unit_wrong_weight caught (by lvs:trim_dac); dac_sign_swapped caught (by spec:dac_step); ref_divider_wrong_tap caught (by spec:ref_vr_ratio).
 <!-- end: results -->
 
 Outside CI (recorded with their commands and dates): `make yield` (the calibration yield on the

@@ -100,11 +100,29 @@ on transistors with the logic co-simulated: the trim tracks a 1.5 LSB offset ste
 converter's reset windows, and the offset the converter integrates after it:
 
 <!-- generated: converter -->
+<!-- by doc/datasheet.py on 2026-12-26; edit the generator, not this table -->
+| corner | runs | offset after tracking, worst mV (residue) | the same less the finite gain's share, mV | the IP's own at zero output, mV | summing nodes' mean, mV | gain in use, least dB | windows to the new code, most | wrong steps | summing nodes' common-mode drift, most mV |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 4 | 0.224 | 0.254 | 0.235 | 0.204 | 67.8 | 8 | 0 | 5.6 |
+| ss_cold | 4 | 0.238 | 0.234 | 0.237 | 0.228 | 66.4 | 8 | 0 | 7.0 |
+| ss_hot | 4 | 0.261 | 0.246 | 0.234 | 0.261 | 62.5 | 8 | 0 | 13.1 |
+| ff_cold | 4 | 0.248 | 0.267 | 0.213 | 0.193 | 71.6 | 8 | 0 | 4.0 |
+| ff_hot | 4 | 0.236 | 0.271 | 0.194 | 0.158 | 66.7 | 8 | 0 | 14.5 |
+
+CI's `converter` runs (benches/converter.sp; build/signoff/pegged_ota/spec/converter/CORNER*/post.log), four fixed-seed mismatch samples a corner (seeds 1-4): the whole IP (extracted core, DAC, reference and latch; bias and switch schematic; trim_sar co-simulated) as the integrator of a first-order fully differential switched-capacitor modulator on the same 2 MHz clk: floating summing nodes at the pins, Ci 1 pF, Cs 0.5 pF (cap_cmim), bottom-plate sampling through kit switches, Vref 0.3 V differential, a second sa_latch as the comparator. Right after the calibration a temperature-flat +0.69 mV step (1.5 LSB) in series with the core's gate, then 9 background windows back to back (the converter in reset) and a 4-period conversion. The offset is the input the modulator balanced per period, from the residue (the integrator's readings and the bits between): it carries the pins' current and the IP's finite gain at the modulator's swing (shown apart), not only the trim's residual, which the 1.5 LSB step leaves near half an LSB on a die calibrated near zero.
 <!-- end: converter -->
 
 **Over a temperature ramp** (the model):
 
 <!-- generated: bgtrack -->
+<!-- by doc/datasheet.py on 2026-12-26; edit the generator, not this table -->
+| process, supply | runs | worst offset between windows, bg on, mV | bg off, mV | code's longest lag behind the nearest code, windows | steps away from it | moves of a held code in 10^4 windows, edge 0.2 LSB / 0.1 LSB away |
+|---|---|---|---|---|---|---|
+| tt | 6 | 0.279 | 0.209 | 14 | 1 | 0 / 10 |
+| ss_cold | 6 | 0.264 | 0.219 | 5 | 1 | 0 / 4 |
+| ff_cold | 6 | 0.259 | 0.254 | 221 | 1 | 0 / 0 |
+
+CI's `bgtrack` runs (benches/bgtrack.py; build/signoff/pegged_ota/spec/bgtrack/CORNER*/command.log), six fixed-seed mismatch samples at each process and supply. Each run reads its die's offset and LSBs at codes 0 and ±31 at −40, 27 and 125 C on transistors (extracted core, DAC and reference; bias and switch schematic), then runs the model with trim_sar in bg mode (model/bgtrack_tb.sv): a calibration at −40 C, then a −40 → 125 → −40 C ramp at 50 K/s with one window per conversion at 1000 conversions/s (6600 windows), the offset read after every window and just before the next; the same ramp with bgen low (the code of the −40 C calibration held). The decision's error is the latch's offset at 3 sigma and its noise, referred to the input with the `make yield` figures (doc/yield.md). The hold test: 10000 windows at 27 C with the code's nearer edge 0.2 LSB away (0.1 LSB, reported) and the latch's offset pushing toward it. A lag or step away counts windows where rounding at the present temperature names another code: near a rounding edge both codes lie within half an LSB and the decision's error.
 <!-- end: bgtrack -->
 
 The offset between windows over the ramp, bg on and off (CI's `bgtrack` runs; the model with
@@ -122,6 +140,16 @@ to its n-well (common to both pins) and the series NMOS's gate current (which fo
 mismatch draw; review Y1 in doc/review.md).
 
 <!-- generated: pinbias -->
+<!-- by doc/datasheet.py on 2026-12-26; edit the generator, not this table -->
+| corner | runs | current per pin, nA (out of the pin; both pins, all seeds) | difference between the pins, worst nA | as a converter offset, worst uV |
+|---|---|---|---|---|
+| tt | 6 | -0.093 to -0.090 | 0.0029 | 2.9 |
+| ss_cold | 6 | -0.027 to -0.026 | 0.0005 | 0.5 |
+| ss_hot | 6 | +7.455 to +7.457 | 0.0018 | 1.8 |
+| ff_cold | 6 | +0.017 to +0.035 | 0.0142 | 14.2 |
+| ff_hot | 6 | +12.977 to +13.034 | 0.0456 | 45.6 |
+
+CI's `pinbias` runs (benches/pinbias.sp; build/signoff/pegged_ota/spec/pinbias/CORNER*/post.log): the whole circuit with cal low (pg held low), both pins held at 0.6 V, the mean current over the last 0.4 us of a 1 us transient; six fixed-seed mismatch samples a corner. Positive: the pin sources current. The converter offset is the difference times 500 ns over 0.5 pF (2 MHz, the converter bench's sampling capacitor): a converter integrates it on its floating summing nodes, and no calibration sees it (the pins are open while cal is high). The common part moves the summing nodes' common mode by at most I x T / Cs.
 <!-- end: pinbias -->
 
 ## Results
@@ -131,25 +159,25 @@ mismatch draw; review Y1 in doc/review.md).
 | row | limit | worst figure | where | met | source | run |
 |---|---|---|---|---|---|---|
 | dc_gain | ≥ 60 dB | 62.61 dB | ss_hot | yes | extracted core, DAC, reference and latch; bias and switch schematic | `ac`, 5 runs |
-| ugbw | ≥ 35 MHz | 37.44 MHz | ss_hot | yes | extracted core, DAC, reference and latch; bias and switch schematic | `ac`, 5 runs |
-| pm_diff | ≥ 60 deg | 87.55 deg | ff_hot | yes | extracted core, DAC, reference and latch; bias and switch schematic | `loop`, 5 runs |
-| pm_cm | ≥ 50 deg | 58.98 deg | ff_hot | yes | extracted core, DAC, reference and latch; bias and switch schematic | `loop`, 5 runs |
-| offset_cal | ≤ 0.6 mV | 0.2169 mV | ss_cold sample 2 | yes | extracted core, DAC, reference and latch; bias and switch schematic; trim_sar RTL co-simulated | `cal`, 30 runs |
-| done_time | ≤ 12 us | 8.602 us | ff_cold sample 5 | yes | extracted core, DAC, reference and latch; bias and switch schematic; trim_sar RTL co-simulated | `cal`, 30 runs |
-| settling | ≤ 120 ns | 89.49 ns | ss_hot | yes | extracted core, DAC, reference and latch; bias and switch schematic | `step`, 5 runs |
+| ugbw | ≥ 35 MHz | 37.61 MHz | ss_hot | yes | extracted core, DAC, reference and latch; bias and switch schematic | `ac`, 5 runs |
+| pm_diff | ≥ 60 deg | 87.42 deg | ff_hot | yes | extracted core, DAC, reference and latch; bias and switch schematic | `loop`, 5 runs |
+| pm_cm | ≥ 50 deg | 58.78 deg | ff_hot | yes | extracted core, DAC, reference and latch; bias and switch schematic | `loop`, 5 runs |
+| offset_cal | ≤ 0.6 mV | 0.217 mV | ss_cold sample 2 | yes | extracted core, DAC, reference and latch; bias and switch schematic; trim_sar RTL co-simulated | `cal`, 30 runs |
+| done_time | ≤ 12 us | 8.602 us | ss_cold sample 1 | yes | extracted core, DAC, reference and latch; bias and switch schematic; trim_sar RTL co-simulated | `cal`, 30 runs |
+| settling | ≤ 120 ns | 84.69 ns | ss_hot | yes | extracted core, DAC, reference and latch; bias and switch schematic | `step`, 5 runs |
 | power | ≤ 0.8 mW | 0.7451 mW | tt | yes | extracted core, DAC, reference and latch; bias and switch schematic | `power`, 1 run |
 | trim_range | ≥ 12 mV | 14.07 mV | ff_cold | yes | extracted core, DAC, reference and latch; bias and switch schematic | `trim`, 5 runs |
 | headroom | ≥ 0 mV | 73.41 mV | ss_cold | yes | extracted core, DAC, reference and latch; bias and switch schematic | `headroom`, 1 run |
 | function_tt | ≤ 0.6 mV | 0.04243 mV | tt sample 3 | yes | extracted core, DAC, reference and latch; bias and switch schematic; trim_sar RTL co-simulated | `cal`, 3 runs |
-| function | ≤ 0.6 mV | 0.2169 mV | ss_cold sample 2 | yes | extracted core, DAC, reference and latch; bias and switch schematic; trim_sar RTL co-simulated | `cal`, 15 runs |
-| startup | ≤ 2 us | 1.191 us | ss_cold | yes | extracted core, DAC, reference and latch; bias and switch schematic | `startup`, 5 runs |
-| model_settling | ≤ 15 % | 12.14 % | ff_cold | yes | model against the extracted blocks (same corner) | `model`, 5 runs |
+| function | ≤ 0.6 mV | 0.217 mV | ss_cold sample 2 | yes | extracted core, DAC, reference and latch; bias and switch schematic; trim_sar RTL co-simulated | `cal`, 15 runs |
+| startup | ≤ 2 us | 1.189 us | ss_cold | yes | extracted core, DAC, reference and latch; bias and switch schematic | `startup`, 5 runs |
+| model_settling | ≤ 15 % | 12.28 % | ff_cold | yes | model against the extracted blocks (same corner) | `model`, 5 runs |
 | sar_bench | ≤ 0  | 0  | RTL, no analog corner | yes | trim_sar RTL around the model, Icarus | `sar_tb`, 1 run |
 | sar_reset | ≤ 0  | 0  | RTL, no analog corner | yes | trim_sar RTL, Icarus | `sar_reset`, 1 run |
-| sar_setup_slack | ≥ 0 ns | 18.75 ns | slow and fast Liberty | yes | trim_sar after the stock flow, routed, extracted parasitics | `sar_flow`, 1 run |
-| sar_hold_slack | ≥ 0 ns | 0.1147 ns | slow and fast Liberty | yes | trim_sar after the stock flow, routed, extracted parasitics | `sar_flow`, 1 run |
+| sar_setup_slack | ≥ 0 ns | 16.95 ns | slow and fast Liberty | yes | trim_sar after the stock flow, routed, extracted parasitics | `sar_flow`, 1 run |
+| sar_hold_slack | ≥ 0 ns | 0.1003 ns | slow and fast Liberty | yes | trim_sar after the stock flow, routed, extracted parasitics | `sar_flow`, 1 run |
 | sar_route | ≤ 0  | 0  | routed once | yes | trim_sar after the stock flow, routed | `sar_flow`, 1 run |
-| offset_cal_stretch | ≤ 0.3 mV (stretch) | 0.2169 mV | ss_cold sample 2 | yes | extracted core, DAC, reference and latch; bias and switch schematic; trim_sar RTL co-simulated | `cal`, 30 runs |
+| offset_cal_stretch | ≤ 0.3 mV (stretch) | 0.217 mV | ss_cold sample 2 | yes | extracted core, DAC, reference and latch; bias and switch schematic; trim_sar RTL co-simulated | `cal`, 30 runs |
 | offset_before | reported, never gates | 1.64 mV | ff_hot sample 2 | — | extracted core, DAC, reference and latch; bias and switch schematic; trim_sar RTL co-simulated | `cal`, 30 runs |
 | nondominant_pole | ≥ 3  | 3.063  | ff_cold | yes | extracted core, DAC, reference and latch; bias and switch schematic | `ac`, 5 runs |
 | cm_settle | ≤ 3  | 3  | tt | yes | extracted core, DAC, reference and latch; bias and switch schematic | `cmstep`, 5 runs |
@@ -157,15 +185,26 @@ mismatch draw; review Y1 in doc/review.md).
 | offset_drift | ≤ 0.6 mV | 0.4958 mV | tt sample 2 | yes | extracted core, DAC, reference and latch; bias and switch schematic | `drift`, 18 runs |
 | lsb_tempco | ≤ 1.5 % | 0.8903 % | ff_cold sample 2 | yes | extracted core, DAC, reference and latch; bias and switch schematic | `drift`, 18 runs |
 | offset_drift_10mv | reported, never gates | 0.4908 mV | tt sample 2 | — | extracted core, DAC, reference and latch; bias and switch schematic | `drift`, 18 runs |
-| noise_1khz | reported, never gates | 237.4 nV/rtHz | ss_hot | — | extracted core, DAC, reference and latch; bias and switch schematic; estimate from .noise | `noise`, 5 runs |
-| noise_1mhz | reported, never gates | 17.12 nV/rtHz | ss_hot | — | extracted core, DAC, reference and latch; bias and switch schematic; estimate from .noise | `noise`, 5 runs |
-| noise_integrated | reported, never gates | 113.1 uV | ff_hot | — | extracted core, DAC, reference and latch; bias and switch schematic; estimate from .noise | `noise`, 5 runs |
+| noise_1khz | reported, never gates | 237.5 nV/rtHz | ss_hot | — | extracted core, DAC, reference and latch; bias and switch schematic; estimate from .noise | `noise`, 5 runs |
+| noise_1mhz | reported, never gates | 17.41 nV/rtHz | ss_hot | — | extracted core, DAC, reference and latch; bias and switch schematic; estimate from .noise | `noise`, 5 runs |
+| noise_integrated | reported, never gates | 114.3 uV | ff_hot | — | extracted core, DAC, reference and latch; bias and switch schematic; estimate from .noise | `noise`, 5 runs |
 | psrr_dc | reported, never gates | 63.48 dB | ss_cold sample 4 | — | extracted core, DAC, reference and latch; bias and switch schematic | `rejection`, 30 runs |
-| psrr_1mhz | reported, never gates | 60.77 dB | ss_hot sample 5 | — | extracted core, DAC, reference and latch; bias and switch schematic | `rejection`, 30 runs |
+| psrr_1mhz | reported, never gates | 60.87 dB | ss_hot sample 5 | — | extracted core, DAC, reference and latch; bias and switch schematic | `rejection`, 30 runs |
 | cmrr_dc | reported, never gates | 64.64 dB | ss_cold sample 4 | — | extracted core, DAC, reference and latch; bias and switch schematic | `rejection`, 30 runs |
-| cmrr_1mhz | reported, never gates | 64.57 dB | ss_cold sample 4 | — | extracted core, DAC, reference and latch; bias and switch schematic | `rejection`, 30 runs |
+| cmrr_1mhz | reported, never gates | 64.58 dB | ss_cold sample 4 | — | extracted core, DAC, reference and latch; bias and switch schematic | `rejection`, 30 runs |
 | slew_rate | reported, never gates | 26.44 V/us | ss_hot | — | extracted core, DAC, reference and latch; bias and switch schematic | `swing`, 5 runs |
 | output_swing | reported, never gates | 1.165 V | ss_hot | — | extracted core, DAC, reference and latch; bias and switch schematic | `swing`, 5 runs |
+| input_bias | reported, never gates | 13.02 nA | ff_hot sample 1 | — | extracted core, DAC, reference and latch; bias and switch schematic | `pinbias`, 30 runs |
+| input_bias_diff | reported, never gates | 0.04555 nA | ff_hot sample 2 | — | extracted core, DAC, reference and latch; bias and switch schematic | `pinbias`, 30 runs |
+| input_bias_offset | reported, never gates | 45.55 uV | ff_hot sample 2 | — | extracted core, DAC, reference and latch; bias and switch schematic | `pinbias`, 30 runs |
+| converter_offset | ≤ 0.3 mV | 0.261 mV | ss_hot sample 3 | yes | extracted core, DAC, reference and latch; bias and switch schematic; trim_sar RTL co-simulated; in a switched-capacitor modulator (kit switches, cap_cmim) | `converter`, 20 runs |
+| converter_wrong_steps | ≤ 0  | 0  | tt sample 1 | yes | extracted core, DAC, reference and latch; bias and switch schematic; trim_sar RTL co-simulated; in a switched-capacitor modulator (kit switches, cap_cmim) | `converter`, 20 runs |
+| converter_track | ≥ 1  | 1  | tt sample 1 | yes | extracted core, DAC, reference and latch; bias and switch schematic; trim_sar RTL co-simulated; in a switched-capacitor modulator (kit switches, cap_cmim) | `converter`, 20 runs |
+| converter_track_windows | reported, never gates | 8  | tt sample 3 | — | extracted core, DAC, reference and latch; bias and switch schematic; trim_sar RTL co-simulated; in a switched-capacitor modulator (kit switches, cap_cmim) | `converter`, 20 runs |
+| bgtrack_offset | ≤ 0.3 mV | 0.2792 mV | tt sample 5 | yes | model with trim_sar RTL in bg mode; its offsets and LSBs from extracted core, DAC and reference at -40, 27, 125 C | `bgtrack`, 18 runs |
+| bgtrack_hold | ≤ 0  | 0  | tt sample 1 | yes | model with trim_sar RTL in bg mode; its offsets and LSBs from extracted core, DAC and reference at -40, 27, 125 C | `bgtrack`, 18 runs |
+| bgtrack_lag | reported, never gates | 221.0  | ff_cold sample 2 | — | model with trim_sar RTL in bg mode; its offsets and LSBs from extracted core, DAC and reference at -40, 27, 125 C | `bgtrack`, 18 runs |
+| bgtrack_offset_off | reported, never gates | 0.2538 mV | ff_cold sample 2 | — | model with trim_sar RTL in bg mode; its offsets and LSBs from extracted core, DAC and reference at -40, 27, 125 C | `bgtrack`, 18 runs |
 | core_ugbw (ota_core.toml) | ≥ 35 MHz | 38.27 MHz | ss_hot | yes | extracted core alone | `core_ac`, 5 runs |
 | dac_step (trim_dac.toml) | ≤ 0.25 LSB | 0.06758 LSB | ss_cold sample 1 | yes | extracted trim_dac alone | `dac_step`, 30 runs |
 | ref_vr_ratio (trim_ref.toml) | ≤ 1 % | 0.07862 % | ff_hot | yes | extracted trim_ref alone | `ref_vr`, 5 runs |
@@ -175,7 +214,7 @@ mismatch draw; review Y1 in doc/review.md).
 | latch_decision (sa_latch.toml) | ≤ 20 ns | 3.322 ns | ss_hot | yes | extracted sa_latch alone | `latch_time`, 5 runs |
 | latch_cin (sa_latch.toml) | ≤ 20 fF (stretch) | 62.54 fF | ff_cold | no (stretch) | extracted sa_latch alone | `latch_time`, 5 runs |
 
-Run: `.ci/run` on a clean clone of 28c5a6d with an empty HOME (17 min 0 s, both README commands): `signoff run signoff/pegged_ota.toml` (build/signoff/pegged_ota/spec/values.csv) and `signoff run signoff/CELL.toml` for each drawn block (ota_core, trim_dac, trim_ref, sa_latch); all 34 source files that signoff lists as the runs' inputs equal this tree's (28c5a6d); no file of the design, its benches, model, logic, layout script or configurations (spice, benches, model, rtl, tb, flow, layout, signoff, tests, Makefile) differs from 28c5a6d. Verdicts: pegged_ota SIGNOFF PASS, ota_core SIGNOFF PASS, trim_dac SIGNOFF PASS, trim_ref SIGNOFF PASS, sa_latch SIGNOFF PASS. Planted faults: sar_magnitude_wrong_compare caught (by spec:sar_bench); ref_divider_wrong_tap caught (by spec:trim_range); dac_sign_swapped caught (by spec:function_tt); pair_drain_wrong_side caught (by lvs:ota_core); dac_unit_wrong_weight caught (by lvs:trim_dac); dac_sign_swapped caught (by spec:dac_step); ref_divider_wrong_tap caught (by spec:ref_vr_ratio).
+Run: `.ci/run` on a clean clone of 5d7d025 with an empty HOME (23 min 6 s, both README commands): `signoff run signoff/pegged_ota.toml` (build/signoff/pegged_ota/spec/values.csv) and `signoff run signoff/CELL.toml` for each drawn block (ota_core, trim_dac, trim_ref, sa_latch); all 37 source files that signoff lists as the runs' inputs equal this tree's (df9a328); no file of the design, its benches, model, logic, layout script or configurations (spice, benches, model, rtl, tb, flow, layout, signoff, tests, Makefile) differs from 5d7d025. Verdicts: pegged_ota SIGNOFF PASS, ota_core SIGNOFF PASS, trim_dac SIGNOFF PASS, trim_ref SIGNOFF PASS, sa_latch SIGNOFF PASS. Planted faults: bg_edges_swapped caught (by spec:sar_bench); sar_magnitude_wrong_compare caught (by spec:sar_bench); ref_divider_wrong_tap caught (by spec:trim_range); dac_sign_swapped caught (by spec:function_tt); pair_drain_wrong_side caught (by lvs:ota_core); dac_unit_wrong_weight caught (by lvs:trim_dac); dac_sign_swapped caught (by spec:dac_step); ref_divider_wrong_tap caught (by spec:ref_vr_ratio).
 <!-- end: results -->
 
 Sources: "extracted core, DAC, reference and latch; bias and switch schematic" is the whole
@@ -197,11 +236,11 @@ or the largest (noise, offsets) over the runs.
 <!-- by doc/datasheet.py on 2026-12-26; edit the generator, not this table -->
 | corner | gain dB | UGB MHz | PM diff deg | PM CM deg | settling ns | trim range mV | LSB mV | shift +31 mV | shift −31 mV |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 67.82 | 57.25 | 90.5 | 78.4 | 61.1 | 14.223 | 0.4588 | +14.223 | -14.223 |
-| ss_cold | 66.48 | 68.07 | 93.2 | 88.3 | 56.6 | 14.377 | 0.4638 | +14.377 | -14.377 |
-| ss_hot | 62.61 | 37.44 | 89.8 | 72.5 | 89.5 | 14.348 | 0.4628 | +14.348 | -14.348 |
-| ff_cold | 71.66 | 80.06 | 90.7 | 79.8 | 44.1 | 14.071 | 0.4539 | +14.071 | -14.071 |
-| ff_hot | 66.82 | 46.82 | 87.5 | 59.0 | 68.1 | 14.091 | 0.4545 | +14.091 | -14.091 |
+| tt | 67.82 | 58.15 | 90.4 | 78.2 | 57.5 | 14.223 | 0.4588 | +14.223 | -14.223 |
+| ss_cold | 66.48 | 68.43 | 92.9 | 88.2 | 54.2 | 14.377 | 0.4638 | +14.377 | -14.377 |
+| ss_hot | 62.61 | 37.61 | 89.6 | 72.3 | 84.7 | 14.348 | 0.4628 | +14.348 | -14.348 |
+| ff_cold | 71.66 | 82.89 | 90.8 | 79.6 | 41.7 | 14.071 | 0.4539 | +14.071 | -14.071 |
+| ff_hot | 66.82 | 47.39 | 87.4 | 58.8 | 63.8 | 14.091 | 0.4545 | +14.091 | -14.091 |
 
 Corners: tt 1.2 V 27 C; ss_cold 1.08 V −40 C; ss_hot 1.08 V 125 C; ff_cold 1.32 V −40 C; ff_hot 1.32 V 125 C. Extracted core, DAC, reference and latch; bias and switch schematic; CI's `ac`, `loop`, `step` and `trim` runs (build/signoff/pegged_ota/spec/BENCH/CORNER/post.log).
 <!-- end: corners -->
@@ -240,11 +279,11 @@ Reported figures, no limit (the rows `noise_*`, `psrr_*`, `cmrr_*`, `slew_rate`,
 <!-- by doc/datasheet.py on 2026-12-26; edit the generator, not this table -->
 | corner | noise 1 kHz nV/√Hz | noise 1 MHz nV/√Hz | noise 1 Hz–UGB uV rms | PSRR DC / 1 MHz dB (least of the seeds) | CMRR DC / 1 MHz dB (least) | slew V/us (slower edge) | swing V p-p diff. |
 |---|---|---|---|---|---|---|---|
-| tt | 182.8 | 12.32 | 95.5 | 66.5 / 63.6 | 67.9 / 67.8 | 38.4 | 1.62 |
-| ss_cold | 154.6 | 10.29 | 88.1 | 63.5 / 62.4 | 64.6 / 64.6 | 31.0 | 1.32 |
-| ss_hot | 237.4 | 17.12 | 107.0 | 65.2 / 60.8 | 66.4 / 66.2 | 26.4 | 1.17 |
-| ff_cold | 146.4 | 9.42 | 87.3 | 68.3 / 66.1 | 70.0 / 69.9 | 50.4 | 1.81 |
-| ff_hot | 224.4 | 16.28 | 113.1 | 70.0 / 63.1 | 72.0 / 71.6 | 43.2 | 1.53 |
+| tt | 182.8 | 12.49 | 97.3 | 66.5 / 63.8 | 67.9 / 67.9 | 38.4 | 1.62 |
+| ss_cold | 154.6 | 10.75 | 92.0 | 63.5 / 62.4 | 64.6 / 64.6 | 31.0 | 1.32 |
+| ss_hot | 237.5 | 17.41 | 108.9 | 65.2 / 60.9 | 66.4 / 66.3 | 26.4 | 1.17 |
+| ff_cold | 146.4 | 9.50 | 89.1 | 68.3 / 66.2 | 70.0 / 70.0 | 50.4 | 1.81 |
+| ff_hot | 224.4 | 16.40 | 114.3 | 70.0 / 63.3 | 72.0 / 71.8 | 43.2 | 1.53 |
 
 CI's `noise`, `rejection` and `swing` runs (build/signoff/pegged_ota/spec/BENCH/CORNER*/post.log); extracted core, DAC, reference and latch, bias and switch schematic, open loop with the `ac` bench's loads and DC servo. Noise: an estimate from `.noise` (ngspice has no periodic noise analysis), the amplifier's own, referred to its input pins (the 1 kOhm source resistors noiseless; they add 5.8 nV/√Hz at 27 C), integrated from 1 Hz to the same run's UGB. PSRR and CMRR: the differential gain over the path from vdd and from the input common mode to the differential output, the least over six fixed-seed mismatch samples (nominal devices show none). Slew: open-loop overdrive, 20–80% of the swing. Swing: where the open-loop incremental gain has fallen 6 dB, the smaller side doubled.
 <!-- end: views -->
@@ -274,7 +313,7 @@ controller:
 | ff_hot | normal | 500 | 100.0% | 100.0% | 0.277 | +1.191 | -2 |
 | ff_hot | uniform | 500 | 100.0% | 100.0% | 0.298 | -1.560 | +4 |
 
-From `make yield` (sweeps/yield.py), build/yield/yield.json of 2026-12-26 05:01 on the tree 28c5a6d; the full record with the code histograms and the sources of every spread is doc/yield.md.
+From `make yield` (sweeps/yield.py), build/yield/yield.json of 2026-12-26 08:12 on the tree 5d7d025; the full record with the code histograms and the sources of every spread is doc/yield.md.
 <!-- end: yield -->
 
 The model's decision sees the latch's offset divided by one clock period of open-loop
@@ -310,11 +349,11 @@ command, and compares their 0.1% settling times (`model_settling`, at most 15%).
 <!-- by doc/datasheet.py on 2026-12-26; edit the generator, not this table -->
 | corner | A0 dB | GBW MHz | p2 MHz | Cin fF | slew V/us | swing V | LSB mV (+/−) | core settling ns | model settling ns | error % |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 67.82 | 56.46 | 244 | 962 | 38.4 | -1.19 … +1.19 | 0.4588 / 0.4588 | 61.1 | 56.2 | 8.1 |
-| ss_cold | 66.48 | 64.18 | 277 | 1031 | 31.1 | -0.95 … +0.95 | 0.4638 / 0.4638 | 56.6 | 52.2 | 7.7 |
-| ss_hot | 62.61 | 36.71 | 197 | 958 | 26.4 | -0.94 … +0.94 | 0.4628 / 0.4628 | 89.5 | 86.9 | 2.9 |
-| ff_cold | 71.66 | 82.05 | 285 | 996 | 50.4 | -1.31 … +1.31 | 0.4539 / 0.4539 | 44.1 | 38.8 | 12.1 |
-| ff_hot | 66.82 | 47.51 | 191 | 970 | 43.2 | -1.31 … +1.31 | 0.4545 / 0.4545 | 68.1 | 65.4 | 4.0 |
+| tt | 67.82 | 56.46 | 244 | 826 | 38.4 | -1.19 … +1.19 | 0.4588 / 0.4588 | 57.5 | 53.6 | 6.8 |
+| ss_cold | 66.48 | 64.18 | 277 | 1000 | 31.0 | -0.95 … +0.95 | 0.4638 / 0.4638 | 54.2 | 51.7 | 4.6 |
+| ss_hot | 62.61 | 36.71 | 197 | 866 | 26.4 | -0.94 … +0.94 | 0.4628 / 0.4628 | 84.7 | 84.2 | 0.6 |
+| ff_cold | 71.66 | 82.05 | 285 | 821 | 50.4 | -1.31 … +1.31 | 0.4539 / 0.4539 | 41.7 | 36.6 | 12.3 |
+| ff_hot | 66.82 | 47.51 | 191 | 803 | 43.2 | -1.31 … +1.31 | 0.4545 / 0.4545 | 63.8 | 61.6 | 3.5 |
 
 Parameters read at each corner by the `model` bench (model/model_bench.py) from its own runs of the blocks (extracted core, DAC, reference and latch; schematic bias and switch), as the CI run left them in build/signoff/pegged_ota/spec/model/CORNER/.
 <!-- end: model -->
@@ -339,11 +378,11 @@ over the shortest half period that a 40–60% duty allows):
 <!-- by doc/datasheet.py on 2026-12-26; edit the generator, not this table -->
 | figure | value | run |
 |---|---|---|
-| sar_tb failures | 0  | `.ci/run` on a clean clone of 28c5a6d with an empty HOME (17 min 0 s, both README commands), `sar_tb` |
-| sar_reset unknown outputs | 0  | `.ci/run` on a clean clone of 28c5a6d with an empty HOME (17 min 0 s, both README commands), `sar_reset` |
-| worst setup slack, slow and fast, 5% derate | 18.75 ns | `.ci/run` on a clean clone of 28c5a6d with an empty HOME (17 min 0 s, both README commands), `sar_flow` |
-| worst hold slack, slow and fast, 5% derate | 0.1147 ns | `.ci/run` on a clean clone of 28c5a6d with an empty HOME (17 min 0 s, both README commands), `sar_flow` |
-| routing violations (DRC and antenna) | 0  | `.ci/run` on a clean clone of 28c5a6d with an empty HOME (17 min 0 s, both README commands), `sar_flow` |
+| sar_tb failures | 0  | `.ci/run` on a clean clone of 5d7d025 with an empty HOME (23 min 6 s, both README commands), `sar_tb` |
+| sar_reset unknown outputs | 0  | `.ci/run` on a clean clone of 5d7d025 with an empty HOME (23 min 6 s, both README commands), `sar_reset` |
+| worst setup slack, slow and fast, 5% derate | 16.95 ns | `.ci/run` on a clean clone of 5d7d025 with an empty HOME (23 min 6 s, both README commands), `sar_flow` |
+| worst hold slack, slow and fast, 5% derate | 0.1003 ns | `.ci/run` on a clean clone of 5d7d025 with an empty HOME (23 min 6 s, both README commands), `sar_flow` |
+| routing violations (DRC and antenna) | 0  | `.ci/run` on a clean clone of 5d7d025 with an empty HOME (23 min 6 s, both README commands), `sar_flow` |
 <!-- end: logic -->
 
 The worst setup-side slack is bgwin's path to the held code's flops (bgwin budgeted to arrive
@@ -371,7 +410,7 @@ loads (nothing draws the top yet).
 | trim_ref | 10885 | 685 | pass | pass | pass | SIGNOFF PASS | `layout/trim_ref.tcl`, doc/layout_trim_ref.png |
 | sa_latch | 980 | 78 | pass | pass | pass | SIGNOFF PASS | `layout/sa_latch.tcl`, doc/layout_sa_latch.png |
 
-Run: `.ci/run` on a clean clone of 28c5a6d with an empty HOME (17 min 0 s, both README commands): `signoff run signoff/CELL.toml` for each block (build/signoff/CELL/report.json: lvs gives the area, pex the wiring capacitance of the extracted netlist that every bench simulates).
+Run: `.ci/run` on a clean clone of 5d7d025 with an empty HOME (23 min 6 s, both README commands): `signoff run signoff/CELL.toml` for each block (build/signoff/CELL/report.json: lvs gives the area, pex the wiring capacitance of the extracted netlist that every bench simulates).
 <!-- end: drawn -->
 
 ## Plots
