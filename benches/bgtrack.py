@@ -375,29 +375,12 @@ def deck_text(title, includes, evals, fast=True):
 
 # ---------------------------------------------------------------- running
 
-def env(name):
-    v = os.environ.get(name)
-    if not v:
-        raise BenchError(f"{name} is not set (run by signoff as a command bench)")
-    return v
-
-
 def ngspice(run_dir, includes, evals, vdd, name, fast):
-    path = os.path.join(run_dir, f"{name}.sp")
-    for t, c in evals:
-        f = os.path.join(run_dir, eval_file(t, c))
-        if os.path.exists(f):
-            os.remove(f)
-    with open(path, "w") as f:
-        f.write(deck_text(f"{name} at {os.environ.get('SIGNOFF_CORNER', '?')} (benches/bgtrack.py)",
-                          includes, evals, fast))
-    log = os.path.join(run_dir, f"{name}.log")
-    with open(log, "w") as f:
-        r = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", path], cwd=run_dir, stdout=f,
-                           stderr=subprocess.STDOUT)
-    if r.returncode != 0:
-        raise BenchError(f"ngspice {name} exited with {r.returncode}; see {log}")
-    failed = dr.check_log(open(log, errors="replace").read(), evals, f"ngspice {name} ({log})")
+    """One ngspice run over `evals` through drift.run_deck: ({(temp, code): (offset, measured
+    temp)}, the evaluations that failed)."""
+    text = deck_text(f"{name} at {os.environ.get('SIGNOFF_CORNER', '?')} (benches/bgtrack.py)",
+                     includes, evals, fast)
+    failed = dr.run_deck(run_dir, name, text, evals, [eval_file(t, c) for t, c in evals])
     got = {(t, c): read_point(os.path.join(run_dir, eval_file(t, c)), c, t, vdd)
            for t, c in evals if (t, c) not in failed}
     return got, failed
@@ -429,18 +412,18 @@ def run_checked(cmd, run_dir, logname):
 
 def main():
     t_start = time.time()
-    run_dir = env("SIGNOFF_DIR")
-    header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
-    vdd = float(env("SIGNOFF_VDD"))
-    corner = env("SIGNOFF_CORNER")
+    run_dir = dr.env("SIGNOFF_DIR")
+    header, netlist = dr.env("SIGNOFF_HEADER"), dr.env("SIGNOFF_NETLIST")
+    vdd = float(dr.env("SIGNOFF_VDD"))
+    corner = dr.env("SIGNOFF_CORNER")
     try:
-        sample = int(env("SIGNOFF_SEED"))
+        sample = int(dr.env("SIGNOFF_SEED"))
     except ValueError:
         raise BenchError(f"SIGNOFF_SEED {os.environ['SIGNOFF_SEED']!r} is not a number")
     if corner not in DECISION_ERROR:
         raise BenchError(f"no decision error for corner {corner} (doc/yield.md gives "
                          f"{', '.join(DECISION_ERROR)})")
-    stdcells = os.path.join(env("PDK_ROOT"), "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "spice",
+    stdcells = os.path.join(dr.env("PDK_ROOT"), "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "spice",
                             "sg13g2_stdcell.spice")
     for f in (header, netlist, stdcells) + tuple(os.path.join(ROOT, s) for s in SOURCES):
         if not os.path.isfile(f):

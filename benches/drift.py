@@ -355,17 +355,17 @@ def env(name):
     return v
 
 
-def ngspice(run_dir, includes, evals, vdd, name, fast):
-    """One ngspice run over `evals`: ({(temp, code): ({case: offset}, measured temp)}, the
-    evaluations that failed)."""
+def run_deck(run_dir, name, text, evals, files):
+    """Write the deck `text` as NAME.sp in run_dir, remove the data files it will write (`files`,
+    so that nothing is read from an earlier run), run ngspice on it (log NAME.log) and check the
+    log: the evaluations that failed (check_log). benches/bgtrack.py runs its decks through it."""
     path = os.path.join(run_dir, f"{name}.sp")
-    for t, c in evals:
-        f = os.path.join(run_dir, eval_file(t, c))
+    for f in files:
+        f = os.path.join(run_dir, f)
         if os.path.exists(f):
             os.remove(f)
     with open(path, "w") as f:
-        f.write(deck_text(f"{name} at {os.environ.get('SIGNOFF_CORNER', '?')} (benches/drift.py)",
-                          includes, evals, fast))
+        f.write(text)
     log = os.path.join(run_dir, f"{name}.log")
     with open(log, "w") as f:
         # line-buffered, so that the notes on stderr stay in order with the echoed marks
@@ -373,7 +373,15 @@ def ngspice(run_dir, includes, evals, vdd, name, fast):
                            stderr=subprocess.STDOUT)
     if r.returncode != 0:
         raise BenchError(f"ngspice {name} exited with {r.returncode}; see {log}")
-    failed = check_log(open(log, errors="replace").read(), evals, f"ngspice {name} ({log})")
+    return check_log(open(log, errors="replace").read(), evals, f"ngspice {name} ({log})")
+
+
+def ngspice(run_dir, includes, evals, vdd, name, fast):
+    """One ngspice run over `evals`: ({(temp, code): ({case: offset}, measured temp)}, the
+    evaluations that failed)."""
+    text = deck_text(f"{name} at {os.environ.get('SIGNOFF_CORNER', '?')} (benches/drift.py)",
+                     includes, evals, fast)
+    failed = run_deck(run_dir, name, text, evals, [eval_file(t, c) for t, c in evals])
     got = {(t, c): read_eval(os.path.join(run_dir, eval_file(t, c)), c, t, vdd)
            for t, c in evals if (t, c) not in failed}
     return got, failed

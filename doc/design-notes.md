@@ -957,7 +957,7 @@ Traps met, cause and fix:
   bench reads DC sweeps, not a transient.
 - Each later ngspice run of a sample repeats code 0 at 27 C and must match the first run to 1 uV
   (the same mismatch draw).
-The worst case in the helper's runs (tt, seed 6, the -5 mV case: code +11 at -40 and 27 C, +12 at
+The worst case in the bench's stage-4 runs (tt, seed 6, the -5 mV case: code +11 at -40 and 27 C, +12 at
 125 C, read at -40 C: 0.436 mV) is set by the raw offset's own drift (0.19 mV over the range for
 that seed) and half an LSB, not by the LSB's temperature change (0.87% there).
 
